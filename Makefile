@@ -1,0 +1,30 @@
+# Builds what the benches need and runs the tests.
+
+PYTHON ?= python3
+BUILD := build
+
+.PHONY: all cosim stimuli test convert powerup clean
+
+all: cosim
+
+cosim: $(BUILD)/cosim/adc_ctrl.vvp
+
+$(BUILD)/cosim/adc_ctrl.vvp: rtl/adc_ctrl.sv benches/cosim/adc_ctrl_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ benches/cosim/adc_ctrl_cosim.sv rtl/adc_ctrl.sv
+
+stimuli:
+	$(PYTHON) -m suwfold.stimulus
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+convert: cosim
+	signoff sim signoff/adc.toml convert --corner tt
+
+clean:
+	rm -rf $(BUILD)
+
+# Supply ramp and calibration at the published reset wait, slow and cold (about 1.5 h)
+powerup: cosim
+	signoff sim runs/longruns.toml powerup --corner ss_cold --samples 0

@@ -1,0 +1,27 @@
+// The controller's ports packed into vectors for d_cosim. ivlng passes ports of at
+// most 32 bits correctly (wider ones come out word-swapped, and over 64 bits the run
+// hangs), so the trim codes leave in two halves.
+
+`timescale 1ns / 1ps
+
+module adc_ctrl_cosim (
+    input  logic [20:0] digital_in,
+    output logic [24:0] control_out,
+    output logic [31:0] trim_high,
+    output logic [31:0] trim_low
+);
+
+    adc_ctrl controller (
+        .clk    (digital_in[0]),
+        .rst_n  (digital_in[1]),
+        .fine   (digital_in[17:2]),
+        .coarse (digital_in[20:18]),
+        .dout   (control_out[5:0]),
+        .done   (control_out[6]),
+        .cal    (control_out[7]),
+        .dec    (control_out[8]),
+        .sel    (control_out[24:9]),
+        .trim   ({trim_high, trim_low})
+    );
+
+endmodule

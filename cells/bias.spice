@@ -1,0 +1,123 @@
+* Bias: IBIAS mirrors, V/I loop through replica followers, VB
+.subckt bias VREFP VREFN IBIAS SPEED NS NT NU NL VB VDD VSS
+
+* speed select
+XMspn speedb SPEED VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMspp speedb SPEED VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* IBIAS reference, 5 uA per 2/1 unit in both modes
+* two NT units take the 10 uA
+XMib IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+XMibm pref IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+* PMOS reference, same 2/1 unit as NL
+XMpref pref pref VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+
+* NT: 10 uA into 2 units (fast) or 8 units (slow)
+XMntf NT pref VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+XMntd NT NT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+* six more units share the current in slow mode
+XMnts nt_slow NT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6
+* 4/0.15 switch: 7.5 uA, under 1 mV drop
+XMntsw NT speedb nt_slow VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* NL: a copy of the NT unit current
+XMnlm NL NT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+XMnld NL NL VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+
+* Replica followers at the th followers' current density (75 uA on 20 um)
+* Their source difference is the reference span times the follower gain, so the
+* loop current, and with it the string step, carries that gain.
+XMrp rep_d VREFP rep_p rep_p sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2
+XMrn rep_d VREFN rep_n rep_n sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2
+
+* Replica drains sit about 0.28 V below VDD, so that the replicas see the same drain-source
+* voltage as the th followers, whose gates sit near 1.2 V in hold. The short native devices
+* lose several percent of gain at low Vds, and the replicas must copy that loss.
+* The drop is twice the loop current on the loop poly, so it holds over corners.
+XRdrop0 VDD rdrop sky130_fd_pr__res_generic_po W=4 L=80
+XRdrop1 rdrop rep_d sky130_fd_pr__res_generic_po W=4 L=80
+
+* Loop resistor, the strings' poly at the same width
+* Its length is 384 string segments over the hold gain C/(C+Cp) of th: the strings carry
+* six times the loop current and a tap step is 1/64 of the span.
+XRloop0 rep_p rloop1 sky130_fd_pr__res_generic_po W=4 L=111.5
+XRloop1 rloop1 rloop2 sky130_fd_pr__res_generic_po W=4 L=111.5
+XRloop2 rloop2 rloop3 sky130_fd_pr__res_generic_po W=4 L=111.5
+XRloop3 rloop3 sense sky130_fd_pr__res_generic_po W=4 L=111.5
+
+* loop sinks, 3 NS units each, drains near the string sinks' level
+XMsx sense NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=3 m=3
+XMsy rep_n NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=3 m=3
+
+* OTA, output rises with sense - rep_n
+* 5 uA tail from the reference
+XMotat ota_tail pref VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 10/2 LVT pair: inputs near 0.6 V, sigma(Vos) about 1.5 mV
+XMota1 ota_d sense ota_tail ota_tail sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMota2 loop_g rep_n ota_tail ota_tail sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMota3 ota_d ota_d VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMota4 loop_g ota_d VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dominant pole
+XCc loop_g VSS sky130_fd_pr__cap_mim_m3_1 W=38 L=38 mf=1
+
+* loop current into the PMOS mirror, 25 uA
+* NS-size unit keeps loop_g near 0.7 V, inside the OTA's output range
+XMg pmir loop_g VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* five 2/1 units at 5 uA
+XMpmir pmir pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=5 m=5
+
+* start-up
+* With no loop current the replica sources float up near VDD and the OTA's PMOS pair
+* turns off, a stable zero state. While NS is low a pull-down on the mirror diode starts
+* the loop, and NS turns it off again.
+* 0.42/4 from the reference: well under 1 uA
+XMsup start pref VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMsud start NS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsuk pmir start VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* NS: 25 uA into one unit
+XMnsf NS pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=5 m=5
+XMnsd NS NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* NU: 5 uA into 5 units (fast) or 20 units (slow)
+XMnuf NU pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnud NU NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
+XMnus nu_slow NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=15 m=15
+XMnusw NU speedb nu_slow VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* VB: a level of loop current on the loop poly, buffered by a PMOS follower
+* The level is the source of a diode-connected copy of the output follower, so the two
+* source-gate voltages cancel and VB stays near 1.05 V at every corner. The hold-phase
+* charge of the th switches lifts the follower gates about 0.15 V above VB, and every
+* track returns that charge to VB. A PMOS follower sinks it at low impedance.
+* six 2/1 units: 30 uA, of which 10 uA go to the diode
+XMvbl vb_level pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6
+XRvb0 vb_level rvb1 sky130_fd_pr__res_generic_po W=1 L=102.8
+XRvb1 rvb1 rvb2 sky130_fd_pr__res_generic_po W=1 L=102.8
+XRvb2 rvb2 rvb3 sky130_fd_pr__res_generic_po W=1 L=102.8
+XRvb3 rvb3 rvb4 sky130_fd_pr__res_generic_po W=1 L=102.8
+XRvb4 rvb4 rvb5 sky130_fd_pr__res_generic_po W=1 L=102.8
+XRvb5 rvb5 rvb6 sky130_fd_pr__res_generic_po W=1 L=102.8
+XRvb6 rvb6 rvb7 sky130_fd_pr__res_generic_po W=1 L=102.8
+XRvb7 rvb7 rvb8 sky130_fd_pr__res_generic_po W=1 L=102.8
+XRvb8 rvb8 rvb9 sky130_fd_pr__res_generic_po W=1 L=102.8
+XRvb9 rvb9 VSS sky130_fd_pr__res_generic_po W=1 L=102.8
+* 10/0.5 LVT at 10 uA, in its own well like the output device
+XMvbd vb_gate vb_gate vb_level vb_level sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 2/1 on NS: 10 uA
+XMvbk vb_gate NS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two 2/1 units: 10 uA
+XMvbs VB pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+* same size and current as the diode, about 3 kohm out at rest
+XMvbo VSS vb_gate VB VB sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 2 pF: the track-phase charge of both hold capacitors
+XCvb VB VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 mf=1
+
+* wire loads
+cwns NS VSS 100f
+cwnt NT VSS 100f
+cwnu NU VSS 100f
+cwnl NL VSS 100f
+cwvb VB VSS 100f
+cwsense sense VSS 20f
+.ends bias

@@ -1,0 +1,53 @@
+* Converter core: every analog block, without the controller
+
+.subckt core INP INN VREFP VREFN IBIAS SPEED CLK CAL SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 DEC
++ TRIM63 TRIM62 TRIM61 TRIM60 TRIM59 TRIM58 TRIM57 TRIM56 TRIM55 TRIM54 TRIM53 TRIM52 TRIM51 TRIM50 TRIM49 TRIM48 TRIM47 TRIM46 TRIM45 TRIM44 TRIM43 TRIM42 TRIM41 TRIM40 TRIM39 TRIM38 TRIM37 TRIM36 TRIM35 TRIM34 TRIM33 TRIM32 TRIM31 TRIM30 TRIM29 TRIM28 TRIM27 TRIM26 TRIM25 TRIM24 TRIM23 TRIM22 TRIM21 TRIM20 TRIM19 TRIM18 TRIM17 TRIM16 TRIM15 TRIM14 TRIM13 TRIM12 TRIM11 TRIM10 TRIM9 TRIM8 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ FINE15 FINE14 FINE13 FINE12 FINE11 FINE10 FINE9 FINE8 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 COARSE2 COARSE1 COARSE0 VDD VSS
+
+* references, bias and clocks
+Xladder VREFP VREFN TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0 VDD VSS ladder
+Xbias VREFP VREFN IBIAS SPEED NS NT NU NL VB VDD VSS bias
+Xclkgen CLK TRK TRKE STBF STBC VDD VSS clkgen
+
+* input path; the negative tap of crossing n is TP[15-n]
+Xmux INP INN TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0 TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 CAL SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 MP MN VDD VSS mux
+Xth MP MN TRK TRKE VB OP ON VDD VSS th
+Xshift OP ON P0 P4 P8 P12 P16 P20 P24 P28 P32 P36 P40 P44 P48 P52 P56 P60 P64 P68 P14 P18 P34 P50 P54
++ N0 N4 N8 N12 N16 N20 N24 N28 N32 N36 N40 N44 N48 N52 N56 N60 N64 N68 N14 N18 N34 N50 N54 NS VDD VSS shift
+
+* folders: trimmed pair j of folder f is crossing n = f + 4j
+Xfold0 P68 P52 P36 P20 P4 N0 N16 N32 N48 N64 FP0 FN0
++ TRIM51 TRIM50 TRIM49 TRIM48 TRIM35 TRIM34 TRIM33 TRIM32 TRIM19 TRIM18 TRIM17 TRIM16 TRIM3 TRIM2 TRIM1 TRIM0 DEC SPEED NT NU NL VDD VSS fold
+Xfold1 P54 P56 P40 P24 P8 P14 N12 N28 N44 N60 FP1 FN1
++ TRIM55 TRIM54 TRIM53 TRIM52 TRIM39 TRIM38 TRIM37 TRIM36 TRIM23 TRIM22 TRIM21 TRIM20 TRIM7 TRIM6 TRIM5 TRIM4 DEC SPEED NT NU NL VDD VSS fold
+Xfold2 N54 P60 P44 P28 P12 N14 N8 N24 N40 N56 FP2 FN2
++ TRIM59 TRIM58 TRIM57 TRIM56 TRIM43 TRIM42 TRIM41 TRIM40 TRIM27 TRIM26 TRIM25 TRIM24 TRIM11 TRIM10 TRIM9 TRIM8 DEC SPEED NT NU NL VDD VSS fold
+Xfold3 N68 P64 P48 P32 P16 P0 N4 N20 N36 N52 FP3 FN3
++ TRIM63 TRIM62 TRIM61 TRIM60 TRIM47 TRIM46 TRIM45 TRIM44 TRIM31 TRIM30 TRIM29 TRIM28 TRIM15 TRIM14 TRIM13 TRIM12 DEC SPEED NT NU NL VDD VSS fold
+
+* interpolation and fine comparators
+Xinterp FN3 FP3 FN2 FP2 FN1 FP1 FN0 FP0
++ Y31 Y30 Y29 Y28 Y27 Y26 Y25 Y24 Y23 Y22 Y21 Y20 Y19 Y18 Y17 Y16 Y15 Y14 Y13 Y12 Y11 Y10 Y9 Y8 Y7 Y6 Y5 Y4 Y3 Y2 Y1 Y0 VDD VSS interp
+Xfine0 Y0 Y1 STBF FINE0 FINEB0 VDD VSS comp
+Xfine1 Y2 Y3 STBF FINE1 FINEB1 VDD VSS comp
+Xfine2 Y4 Y5 STBF FINE2 FINEB2 VDD VSS comp
+Xfine3 Y6 Y7 STBF FINE3 FINEB3 VDD VSS comp
+Xfine4 Y8 Y9 STBF FINE4 FINEB4 VDD VSS comp
+Xfine5 Y10 Y11 STBF FINE5 FINEB5 VDD VSS comp
+Xfine6 Y12 Y13 STBF FINE6 FINEB6 VDD VSS comp
+Xfine7 Y14 Y15 STBF FINE7 FINEB7 VDD VSS comp
+Xfine8 Y16 Y17 STBF FINE8 FINEB8 VDD VSS comp
+Xfine9 Y18 Y19 STBF FINE9 FINEB9 VDD VSS comp
+Xfine10 Y20 Y21 STBF FINE10 FINEB10 VDD VSS comp
+Xfine11 Y22 Y23 STBF FINE11 FINEB11 VDD VSS comp
+Xfine12 Y24 Y25 STBF FINE12 FINEB12 VDD VSS comp
+Xfine13 Y26 Y27 STBF FINE13 FINEB13 VDD VSS comp
+Xfine14 Y28 Y29 STBF FINE14 FINEB14 VDD VSS comp
+Xfine15 Y30 Y31 STBF FINE15 FINEB15 VDD VSS comp
+
+* coarse comparators on the strings: boundaries 16, 32 and 48
+Xcoarse0 P18 N50 STBC COARSE0 COARSEB0 VDD VSS comp
+Xcoarse1 P34 N34 STBC COARSE1 COARSEB1 VDD VSS comp
+Xcoarse2 P50 N18 STBC COARSE2 COARSEB2 VDD VSS comp
+
+.ends core

@@ -1,0 +1,58 @@
+* Bottom-plate track-and-hold with native source followers
+.subckt th INP INN TRK TRKE VB OP ON VDD VSS
+
+* phase complements
+* 6/0.15 and 12/0.15: each drives about 0.4 pF of switch gates in under 100 ps. A slow trkeb
+* leaves the VB switches half on after TRK falls, which spoils the bottom-plate sampling.
+XMtrkn trkb TRK VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMtrkp trkb TRK VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMtren trkeb TRKE VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMtrep trkeb TRKE VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* input switches
+* The NMOS half is nearly off at 0.9 V at ss, 1.62 V, -40 C, so the PMOS carries the
+* track current there. Its well follows the input side, which keeps its threshold low.
+* 10/0.15: about 300 ohm at tt
+XMsnp INP TRK plate_p VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* 60/0.35: about 300 ohm at ss_cold
+XMspp INP trkb plate_p INP sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+* 10/0.15: about 300 ohm at tt
+XMsnn INN TRK plate_n VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* 60/0.35: about 300 ohm at ss_cold
+XMspn INN trkb plate_n INN sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+
+* plate short in hold
+XMshn plate_p trkb plate_n VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMshp plate_p TRK plate_n VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* hold capacitors, metal3 plate on the input side
+* The plate that sees INP sets the ON follower, because in hold a gate moves opposite
+* to its own input plate.
+* 16x16: 0.5 pF, kT/C 0.1 mV
+XCp plate_p gate_n sky130_fd_pr__cap_mim_m3_1 W=16 L=16 mf=1
+XCn plate_n gate_p sky130_fd_pr__cap_mim_m3_1 W=16 L=16 mf=1
+
+* follower-side plates to VB while TRKE is high
+* PMOS because an NMOS at 1.1 V with its gate at 1.62 V does not conduct at ss_cold. Its well
+* is tied to VB, since with the well at VDD the body effect left it near 4 kohm and the
+* gates did not return to VB within the track. The plates swing at most 0.2 V around VB,
+* which the well diodes never conduct. No NMOS is added: its negative charge would pull
+* VB down each track, and the VB follower can only sink.
+* 60/0.35 LVT: about 250 ohm at ss_cold, in series with the input TG
+XMvbp gate_p trkeb VB VB sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+XMvbn gate_n trkeb VB VB sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+
+* followers, each string carries the whole bias
+* Twelve 10/0.5 fingers make one 60 um^2 device (sigma(Vos) about 0.8 mV). The kit bins the
+* native device only at W = 10, so the fingers are m copies with mult for the mismatch.
+XMfp VDD gate_p OP OP sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=12 m=12
+XMfn VDD gate_n ON ON sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=12 m=12
+
+* wire loads
+cwplatep plate_p VSS 15f
+cwplaten plate_n VSS 15f
+cwgatep gate_p VSS 5f
+cwgaten gate_n VSS 5f
+cwtrkb trkb VSS 20f
+cwtrkeb trkeb VSS 10f
+.ends th

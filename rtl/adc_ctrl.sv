@@ -1,0 +1,128 @@
+// Calibration controller, fine encoder and coarse-fine alignment of the converter.
+// After reset every trim code is 1000 and the controller walks the sixteen crossings:
+// it selects a crossing's tap pair, waits one cycle for the sample-and-hold to take the
+// new taps, then makes four decisions MSB first on the fine comparator at that folder's
+// own output, with DEC asserted so that the search lands on the code nearest the tap.
+// Conversion runs all the time: the fine and coarse bits are registered a cycle after
+// their sample and encoded into DOUT a cycle later, saturating at 0 and 63. Reset is
+// synchronous, so the clock must run while RST_N is low.
+
+`timescale 1ns / 1ps
+
+module adc_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [15:0] fine,
+    input  logic [2:0]  coarse,
+    output logic [5:0]  dout,
+    output logic        done,
+    output logic        cal,
+    output logic [15:0] sel,
+    output logic        dec,
+    output logic [63:0] trim
+);
+
+    localparam logic [3:0] MID_CODE = 4'b1000;
+
+    // calibration sequence
+    logic [3:0] crossing;
+    logic [2:0] phase;
+
+    wire [3:0] fine_index = {crossing[1:0], 2'b10};
+    wire       falling    = crossing[2];
+    wire       raise      = fine[fine_index] ^ falling;
+    wire [5:0] trim_base  = {crossing, 2'b00};
+    wire [3:0] code       = 4'(trim >> trim_base);
+
+    // Decide the bit under test and set the next one. The vector is rewritten
+    // through a mask because Icarus under d_cosim hangs on an indexed
+    // nonblocking write.
+    wire [3:0] decided    = 4'b1000 >> (phase - 3'd1);
+    wire [3:0] kept       = raise ? code : code & ~decided;
+    wire [3:0] next_code  = (phase == 3'd4) ? kept : kept | (decided >> 1);
+    wire [63:0] trim_next = (trim & ~(64'hF << trim_base)) | (64'(next_code) << trim_base);
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            crossing <= '0;
+            phase    <= '0;
+            cal      <= 1'b1;
+            done     <= 1'b0;
+            dec      <= 1'b1;
+            sel      <= 16'h0001;
+            trim     <= {16{MID_CODE}};
+        end else if (cal) begin
+            if (phase == 3'd0) begin
+                phase <= 3'd1;
+            end else begin
+                trim <= trim_next;
+                if (phase == 3'd4) begin
+                    phase    <= 3'd0;
+                    crossing <= crossing + 4'd1;
+                    sel      <= {sel[14:0], 1'b0};
+                    if (crossing == 4'd15) begin
+                        cal  <= 1'b0;
+                        dec  <= 1'b0;
+                        done <= 1'b1;
+                    end
+                end else begin
+                    phase <= phase + 3'd1;
+                end
+            end
+        end
+    end
+
+    // conversion pipeline
+    logic [15:0] fine_q;
+    logic [2:0]  coarse_q;
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            fine_q   <= '0;
+            coarse_q <= '0;
+            dout     <= '0;
+        end else begin
+            fine_q   <= fine;
+            coarse_q <= coarse;
+            dout     <= align(fine_position(fine_q), coarse_q);
+        end
+    end
+
+    // Position of the input within two folds, 0 to 31. Comparator r switches at
+    // boundaries r, r + 16, r + 32 ... Below the range comparators 14, 15, 0 and 1
+    // read one and the rest zero, so from boundary 2 on the bits fill upwards from
+    // bit 2 over one fold and empty from bit 2 upwards over the next. We rotate the
+    // word to start at bit 2, count, and add the two back.
+    function automatic logic [4:0] fine_position(input logic [15:0] bits);
+        logic [15:0] rotated;
+        logic [4:0]  ones;
+        rotated = {bits[1:0], bits[15:2]};
+        ones = '0;
+        for (int i = 0; i < 16; i++)
+            ones = ones + 5'(rotated[i]);
+        if (rotated[0])
+            return ones + 5'd1;
+        return 5'd1 - ones;
+    endfunction
+
+    // The coarse thermometer gives the fold. Where its parity disagrees with the
+    // fine position's, the coarse comparator sits on the wrong side of a fold edge,
+    // and the fine position says which side is right.
+    function automatic logic [5:0] align(input logic [4:0] position, input logic [2:0] thermometer);
+        logic [1:0] fold;
+        fold = 2'(thermometer[0]) + 2'(thermometer[1]) + 2'(thermometer[2]);
+        if (position[4] != fold[0]) begin
+            if (position[3]) begin
+                if (fold == 2'd0)
+                    return 6'd0;
+                fold = fold - 2'd1;
+            end else begin
+                if (fold == 2'd3)
+                    return 6'd63;
+                fold = fold + 2'd1;
+            end
+        end
+        return {fold, position[3:0]};
+    endfunction
+
+endmodule

@@ -1,0 +1,1 @@
+"""Measurement code of the suwfold converter: stimuli, code capture and staircase figures."""
