@@ -18,19 +18,23 @@ input between boundaries c and c + 1.
 Ports
 -----
 
-======= ==================================================================== ========================================
-Cell    Ports (then VDD VSS)                                                 Notes
-======= ==================================================================== ========================================
-mux     INP INN TP[15:0] TN[15:0] CAL SEL[15:0] OUTP OUTN                     CAL high: OUTP = TP[n], OUTN = TN[n] for the one SEL[n] high; CAL low: OUTP = INP, OUTN = INN
-th      INP INN TRK TRKE VB OP ON                                             INP, INN from the mux; OP, ON are the follower sources (the strings are their load)
-shift   OP ON P0 P4 .. P68 P14 P18 P34 P50 P54 N0 N4 .. N68 N14 N18 N34 N50 N54 NS   two strings of 68 half-LSB segments
-ladder  VREFP VREFN TP[15:0]                                                  TP[n] is tap 2 + 4n of 64 counted from VREFN
-fold    GP[4:0] GN[4:0] OUTP OUTN TRIM[15:0] DEC SPEED NT NU NL              pair j has gates GP[j], GN[j]; TRIM[4j+3:4j] is pair j's code
-interp  F[7:0] Y[31:0]                                                        F[2f] = OUTP of folder f, F[2f+1] = OUTN
-comp    INP INN STB Q QB                                                      Q high when INP > INN at the rising edge of STB
+======= ================================================ =============================================
+Cell    Ports (then VDD VSS)                             Notes
+======= ================================================ =============================================
+mux     INP INN TP[15:0] TN[15:0] CAL SEL[15:0] OUTP     CAL low: OUTP = INP, OUTN = INN. CAL high:
+        OUTN                                             OUTP = TP[n], OUTN = TN[n] for the SEL[n] high
+th      INP INN TRK TRKE VB OP ON                        OP, ON are the follower sources; the strings
+                                                         are their load
+shift   OP ON, taps P0 to P68 in steps of 4, P14 P18     two strings of 68 half-LSB segments, each to
+        P34 P50 P54, the same N taps, NS                 an NS sink
+ladder  VREFP VREFN TP[15:0]                             TP[n] is tap 2 + 4n of 64, counted from VREFN
+fold    GP[4:0] GN[4:0] OUTP OUTN TRIM[15:0] DEC SPEED   pair j has gates GP[j], GN[j] and the code
+        NT NU NL                                         TRIM[4j+3:4j]
+interp  F[7:0] Y[31:0]                                   F[2f] = OUTP of folder f, F[2f+1] = OUTN
+comp    INP INN STB Q QB                                 Q high when INP > INN at the rising STB
 bias    VREFP VREFN IBIAS SPEED NS NT NU NL VB
 clkgen  CLK TRK TRKE STBF STBC
-======= ==================================================================== ========================================
+======= ================================================ =============================================
 
 Vectors are written out bit by bit in SPICE, highest bit first (``SEL15 ...
 SEL0``). The ladder brings out only its sixteen distinct taps, because the
@@ -44,15 +48,15 @@ Each line is the gate of a diode-connected unit device in the bias cell.
 A consumer mirrors it with units of the same type, width and length, as
 separate instances wherever two currents must mismatch independently.
 
-===== ==================================== ============== ============== ====================================
-Line  Unit device                          Fast (per unit) Slow (per unit) Source
-===== ==================================== ============== ============== ====================================
-NS    nfet_01v8, W = 5 um, L = 1 um        25 uA          25 uA          V/I loop (reference span)
-NT    nfet_01v8, W = 2 um, L = 1 um        5 uA           1.25 uA        IBIAS
-NU    nfet_01v8, W = 1 um, L = 4 um        1 uA           0.25 uA        V/I loop (reference span)
-NL    pfet_01v8, W = 2 um, L = 1 um, VDD   5 uA           1.25 uA        IBIAS
-VB    follower-side plate level, 1.0 V     low impedance                 bias cell
-===== ==================================== ============== ============== ====================================
+===== ================================= =========== =========== =========================
+Line  Unit device                       Fast        Slow        Source
+===== ================================= =========== =========== =========================
+NS    nfet_01v8, W = 5 um, L = 1 um     25 uA       25 uA       V/I loop (reference span)
+NT    nfet_01v8, W = 2 um, L = 1 um     5 uA        1.25 uA     IBIAS
+NU    nfet_01v8, W = 1 um, L = 4 um     1 uA        0.25 uA     V/I loop (reference span)
+NL    pfet_01v8, W = 2 um, L = 1 um     5 uA        1.25 uA     IBIAS
+VB    follower-side plate level         about 1.0 V             bias cell, low impedance
+===== ================================= =========== =========== =========================
 
 SPEED high is fast mode (160 MS/s), SPEED low slow mode (40 MS/s). It is
 static.
@@ -64,14 +68,14 @@ Tap P_i of the positive string sits i half-LSB segments (6.25 mV each, times
 the sample-and-hold gain) below OP, and N_i likewise below ON. A pair on
 P_i and N_(68-i) crosses at boundary k = i - 2.
 
-====== ======================================== ================== ==================
+====== ======================================== ===================== ==================
 Folder Trimmed pairs j = 0..3 (GP[j], GN[j])    Fifth pair (GP4, GN4) Crossings (k)
-====== ======================================== ================== ==================
-0      P(4 + 16j), N(64 - 16j)                  P68, N0            2 18 34 50 (66)
-1      P(8 + 16j), N(60 - 16j)                  P54, P14           6 22 38 54
-2      P(12 + 16j), N(56 - 16j)                 N54, N14           10 26 42 58
-3      P(16 + 16j), N(52 - 16j)                 N68, P0            14 30 46 62 (-2)
-====== ======================================== ================== ==================
+====== ======================================== ===================== ==================
+0      P(4 + 16j), N(64 - 16j)                  P68, N0               2 18 34 50 (66)
+1      P(8 + 16j), N(60 - 16j)                  P54, P14              6 22 38 54
+2      P(12 + 16j), N(56 - 16j)                 N54, N14              10 26 42 58
+3      P(16 + 16j), N(52 - 16j)                 N68, P0               14 30 46 62 (-2)
+====== ======================================== ===================== ==================
 
 The fifth pairs of folders 1 and 2 sit on two taps of one string 250 mV
 apart, so they carry a constant current. The coarse comparators read
@@ -87,7 +91,7 @@ alternates at each one. Crossing n (k = 2 + 4n) is pair j = n div 4 of folder
 f = n mod 4, and its trim code is TRIM[4n+3:4n] of the controller.
 
 A higher trim code moves that pair's crossing to a higher input, by one step
-(I_u R_s, about 2.38 mV at the pair's input) a code. DEC high moves every
+(about 2.38 mV at the pair's input) a code. DEC high moves every
 crossing down by half a step. The reach is about (c - 7.5) steps from the
 balanced point between codes 7 and 8.
 

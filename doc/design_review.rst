@@ -21,12 +21,11 @@ R2        fatal     DAC current added to a pair's tail unbalances it     The DAC
 R3        fatal     +410 mV input: the fine comparator at boundary 64    The alignment saturates at 0 and 63.                  Overrange levels (+-410 mV, +-600 mV) in the
                     has switched, alignment adds a fold and DOUT wraps                                                         ``convert`` bench. The logic bench comes with
                     to 0.                                                                                                      the controller's own test bench (not built).
-R4        serious   Folder gain of about 2, not 5: a 5 mV comparator     PMOS bleeds carry most of the load current so that    ``comp`` bench with 30 mismatch samples;
-                    offset costs 2.5 mV at the input and 0.5 LSB of DNL. I_T R_L is about 0.5 V. Comparators sized for         ``foldcal``. The model's DNL is not built.
-                                                                         sigma(Vos) of 2 to 3 mV.
-R5        serious   A sign-only search ends a step below the crossing.   DEC turns on a half-size unit during each decision,   ``foldcal`` (residual); the controller's search
-                                                                         so the search ends on the nearest code.               was checked in Icarus against a table of
-                                                                                                                               offsets.
+R4        serious   Folder gain of about 2, not 5: a 5 mV comparator     PMOS bleeds carry most of the load current so that    ``comp`` bench (offset search, decision time,
+                    offset costs 2.5 mV at the input and 0.5 LSB of DNL. I_T R_L is about 0.5 V. Comparators sized for         kickback) at tt; its mismatch run was not made
+                                                                         sigma(Vos) of 2 to 3 mV.                              yet. ``foldcal``. The model's DNL is not built.
+R5        serious   A sign-only search ends a step below the crossing.   DEC turns on a half-size unit during each decision,   ``foldcal`` (residual); the stair runs. The
+                                                                         so the search ends on the nearest code.               controller's own bench comes with the model.
 R6        serious   Follower gain of 0.98 moves the end crossings by     The V/I loop sees the reference span through two      ``levels`` bench (crossing error, tt and
                     7.7 mV, and small followers add 2.4 mV sigma.        replica followers. Followers of 60 um^2.              ss_cold); fold_pretrim; convert_typical.
 R7        serious   Fifth pairs of folders 1 and 2 crossing 8 to 12 LSB  Their gates sit on two taps of one string 250 mV      convert_typical; the stair rows in slow mode.
@@ -42,8 +41,9 @@ C1        serious   With INP at 0 V during calibration, an off input     Each tr
                     biases its output-side p+ and pulls the selected     switch sits in a VDD well).                           at 0 V and 1.4 V inputs.
                     tap from 1.09 V to about 0.6 V.
 C2        serious   Calibration released while the bias still settles    RST_N must stay low until the bias has settled, also  ``bias`` bench (start-up and SPEED settling
-                    stores wrong codes for good.                         after a SPEED change. The wait is measured and        times); the reset_wait row; the power-up
-                                                                         published in the datasheet.                           calibration run (``make powerup``).
+                    stores wrong codes for good.                         after a SPEED change. The wait is measured and        times) with the reset_wait and speed_wait
+                                                                         published: 2.5 us after the supply is up, 400 ns      rows. The power-up calibration run
+                                                                         after SPEED changes.                                  (``make powerup``) was not completed yet.
 ========= ========= ==================================================== ===================================================== ===============================================
 
 Not taken: a 35 um^2 comparator input pair for sigma(Vos) of 0.8 mV, because it

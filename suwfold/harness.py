@@ -49,13 +49,15 @@ def core_and_controller():
         "* controller: Icarus in d_cosim, ports of at most 32 bits",
         '.model adc_controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/adc_ctrl.vvp"] delay=10p',
         ".model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p",
-        ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=60p t_fall=60p",
+        ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p",
+        "* DOUT and DONE only feed the capture, which reads them mid-cycle: slow edges save time steps",
+        ".model to_capture dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n",
         f"Ain [{inputs}] [{digital}] to_logic",
         f"Actl [{digital}]",
         f"+ [{_bus('ctl_sel', 16)} ctl_dec ctl_cal ctl_done {_bus('ctl_dout', 6)}",
         f"+ {' '.join(f'ctl_trim{bit}' for bit in range(63, 31, -1))}",
         f"+ {' '.join(f'ctl_trim{bit}' for bit in range(31, -1, -1))}] adc_controller",
-        f"Aout [{_bus('ctl_dout', 6)} ctl_done] [{_bus('dout', 6)} done] to_analog",
+        f"Aout [{_bus('ctl_dout', 6)} ctl_done] [{_bus('dout', 6)} done] to_capture",
     ]
     return "\n".join(lines) + "\n"
 

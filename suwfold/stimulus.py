@@ -16,6 +16,8 @@ FAST_PERIOD = 6.25e-9
 SLOW_PERIOD = 25e-9
 # the input moves this long after a sampling edge, once the hold has started
 STEP_AFTER_EDGE = 0.8e-9
+# The input switches are off while it moves, so a slow step costs nothing and saves time steps
+INPUT_EDGE = 1e-9
 # DOUT of a sample is read half a cycle after the edge that registers it
 LATENCY = 2
 # RST_N must stay low this long after the supply is up (bias start-up at ss_cold, with margin)
@@ -96,7 +98,7 @@ class Schedule:
         for previous, sample in zip(self.samples, self.samples[1:]):
             moment = self.edges[previous.edge] + STEP_AFTER_EDGE
             new = COMMON_MODE + sign * sample.differential / 2
-            points += [(moment, points[-1][1]), (moment + 100e-12, new)]
+            points += [(moment, points[-1][1]), (moment + INPUT_EDGE, new)]
         return points
 
 
