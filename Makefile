@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all cosim stimuli test convert powerup clean
+.PHONY: all cosim stimuli test convert stair powerup clean
 
 all: cosim
 
@@ -24,6 +24,11 @@ convert: cosim
 
 clean:
 	rm -rf $(BUILD)
+
+# Calibration and both staircases at one corner, two mismatch samples (over an hour a run)
+CORNER ?= tt
+stair: cosim
+	signoff sim runs/longruns.toml stair --corner $(CORNER)
 
 # Supply ramp and calibration at the published reset wait, slow and cold (about 1.5 h)
 powerup: cosim

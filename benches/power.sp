@@ -16,8 +16,8 @@ Vspeed speeds 0 {vdd}
 .control
 set num_threads=1
 save i(vsupply) v(avdd)
-tran 0.5n 300n
-meas tran ifast avg i(vsupply) from=100n to=300n
+tran 0.5n 90n
+meas tran ifast avg i(vsupply) from=40n to=90n
 let fast_mw = -ifast*v(avdd)[0]*1000
 echo "fast_mw = $&fast_mw"
 
@@ -25,8 +25,8 @@ alter vspeed dc = 0
 alter @vclk[pulse] = [ 0 $&v(avdd)[0] 1n 60p 60p 12.44n 25n ]
 alter @vinp[sin] = [ 0.9 0.19 7.75e6 ]
 alter @vinn[sin] = [ 0.9 -0.19 7.75e6 ]
-tran 1n 600n
-meas tran islow avg i(vsupply) from=200n to=600n
+tran 1n 200n
+meas tran islow avg i(vsupply) from=100n to=200n
 let slow_mw = -islow*v(avdd)[0]*1000
 echo "slow_mw = $&slow_mw"
 .endc

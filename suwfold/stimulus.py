@@ -120,7 +120,7 @@ def _pwl(name, node, points, scale_by_supply=False, per_line=4):
 def convert_schedule():
     """Fast mode, mid-code trims: 64 levels, then two levels past each end."""
     schedule = Schedule()
-    schedule.add_cycles(12, FAST_PERIOD)
+    schedule.add_cycles(4, FAST_PERIOD)
     overrange = [(0.41, 63), (0.6, 63), (-0.41, 0), (-0.6, 0)]
     schedule.add_staircase(range(64), FAST_PERIOD, "fast", overrange)
     schedule.add_cycles(LATENCY + 1, FAST_PERIOD)
