@@ -32,10 +32,12 @@ R7        serious   Fifth pairs of folders 1 and 2 crossing 8 to 12 LSB  Their g
                     from a trimmed crossing move it by up to 23 mV.      apart, a constant centring current.
 R8        serious   Reach counted from code 1000 is only seven steps     trim_range measures from Vmid = (V7 + V8)/2.          ``trim`` bench.
                     up.
-R9        serious   At ss_cold the chain needs 0.84 ns of time constant  Strings carry the followers' whole 450 uA and the     ``th`` bench settling at every corner; the stair
-                    against 0.55 ns in a 2.9 ns hold.                    hold is 3.5 ns.                                       rows at ss_cold.
-R10       serious   Twelve staircase transients need about 3.5           One stair run calibrates once and runs both           Run times in the closing notes; the stair
-                    CPU-hours.                                           staircases.                                           bench's run time.
+R9        serious   At ss_cold the chain needs 0.84 ns of time constant  Strings carry the followers' whole 450 uA and the     ``th`` bench settling at every corner and the
+                    against 0.55 ns in a 2.9 ns hold.                    hold is 3.5 ns.                                       hold_time row; the stair rows at ss_cold once
+                                                                                                                               they run.
+R10       serious   Twelve staircase transients need about 3.5           One stair run calibrates once and runs both           A stair run took over an hour of CPU, so it
+                    CPU-hours.                                           staircases.                                           runs as ``make stair`` and not yet in CI
+                                                                                                                               (doc/runs.rst).
 C1        serious   With INP at 0 V during calibration, an off input     Each transmission gate's PMOS well is switched: to    Every ``stair`` run calibrates with INP = INN =
                     switch whose well is tied to its input side forward  its input side while on, to VDD while off (the VDD    0 V; the ``levels`` bench prints the tap error
                     biases its output-side p+ and pulls the selected     switch sits in a VDD well).                           at 0 V and 1.4 V inputs.

@@ -25,7 +25,40 @@ and what covers each finding). Design failures met on the way are under `doc/not
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet) and comes from
+`signoff run signoff/adc.toml` in CI on 2026-12-20 unless the last column names
+another run. No figure comes from the model, which is not built yet.
+
+| Row | Figure (tt / ss_cold / ff_hot) | Limit | Met | Run |
+|---|---|---|---|---|
+| convert_typical | 40 code errors of 68 samples (tt only) | 0 | no | convert bench |
+| trim_range | TRIMRANGE | ≥ 17 mV | no | trim bench, worse mode |
+| trim_step | TRIMSTEP | ≤ 2.5 mV | at tt, ss_cold | trim bench, worse mode |
+| fold_residual | RESIDUAL | ≤ 3 mV | at tt, ss_cold | foldcal bench, worst of 30 samples |
+| fold_pretrim (stretch) | PRETRIM | ≤ 17 mV | | foldcal bench, worst of 30 samples |
+| power_fast | POWERFAST (tt only) | ≤ 11 mW | POWERFASTMET | power bench |
+| power_slow | POWERSLOW (tt only) | ≤ 4 mW | POWERSLOWMET | power bench |
+| bias_stability | 71.0 / 70.9 / 72.0 deg | ≥ 60 deg | yes | bias bench |
+| cal_cycles and the staircase rows | not run in CI | | no | see doc/runs.rst |
+| model, logic and flow rows | not built | | no | |
+
+Rows of the design review's own cases:
+
+| Row | Figure (tt / ss_cold / ff_hot) | Limit | Run |
+|---|---|---|---|
+| reset_wait (bias start-up) | 1303 / 2120 / 1163 ns | ≤ 2500 ns | bias bench |
+| speed_wait (bias after SPEED falls) | 226 / 202 / 282 ns | ≤ 400 ns | bias bench |
+| mux_off_input (tap error, inputs at 0 V) | 0.003 / 0.003 / 0.35 mV | ≤ 1 mV | levels bench |
+| string_crossing | 1.5 / 6.9 / 13.0 mV | ≤ 3 mV | levels bench |
+| hold_linearity | 1.4 / 2.1 / 5.1 mV | ≤ 3 mV | th bench |
+| hold_settling | 1.5 / 2.5 / 6.8 mV | ≤ 3 mV | th bench |
+| hold_time | 3.52 / 3.80 / 3.38 ns | 3.3 to 3.7 ns | clkgen bench |
+
+The comparator bench reads an offset of 0.02 mV without mismatch and a decision
+time of 413 ps for a 1 mV input at tt (`signoff sim signoff/adc.toml comp
+--corner tt`); its mismatch run has not been made. RST_N must stay low for 2.5 us
+after the supply is up and for 400 ns after SPEED changes; the bias settles within
+those times at every corner in the bias bench.
 
 Rows that are not met, and parts that are not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints.
@@ -40,8 +73,9 @@ The tests of the measurement code:
 
     make test
 
-`make powerup` runs the supply ramp with calibration at the published reset wait
-(slow and cold, about 1.5 hours), which is too long for CI.
+Two transistor runs are too long for CI: `make stair CORNER=tt` (calibration and
+both staircases) and `make powerup` (supply ramp, calibration at the published
+reset wait). See doc/runs.rst.
 
 ## Tools
 
