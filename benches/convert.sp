@@ -2,7 +2,8 @@ Converter at 160 MS/s with mid-code trims: 64-level staircase and overrange leve
 
 .include "$ROOT/cells/core.spice"
 .include "$ROOT/benches/stimuli/convert.inc"
-.include "$ROOT/benches/stimuli/core_and_controller.inc"
+.include "$ROOT/benches/stimuli/core.inc"
+.include "$ROOT/benches/stimuli/controller.inc"
 .include "$ROOT/benches/stimuli/fixed_trims.inc"
 
 .control

@@ -1,7 +1,7 @@
 Converter power while converting a tone near fs/5, fast and slow mode
 
 .include "$ROOT/cells/core.spice"
-.include "$ROOT/benches/stimuli/core_and_controller.inc"
+.include "$ROOT/benches/stimuli/core.inc"
 .include "$ROOT/benches/stimuli/fixed_trims.inc"
 
 Vsupply avdd 0 {vdd}
@@ -10,7 +10,6 @@ Vclk clks 0 pulse(0 {vdd} 1n 60p 60p 3.065n 6.25n)
 * 31/160 of fs, near full scale
 Vinp inps 0 sin(0.9 0.19 31e6)
 Vinn inns 0 sin(0.9 -0.19 31e6)
-Vrstn rstns 0 pwl(0 0 4n 0 4.06n {vdd})
 Vspeed speeds 0 {vdd}
 
 .control

@@ -2,7 +2,8 @@ Converter calibrating after a supply ramp, with RST_N released at the published 
 
 .include "$ROOT/cells/core.spice"
 .include "$ROOT/benches/stimuli/powerup.inc"
-.include "$ROOT/benches/stimuli/core_and_controller.inc"
+.include "$ROOT/benches/stimuli/core.inc"
+.include "$ROOT/benches/stimuli/controller.inc"
 .include "$ROOT/benches/stimuli/calibrating.inc"
 
 .control

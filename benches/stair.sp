@@ -2,7 +2,8 @@ Converter calibrating from a settled start with the inputs at 0 V, then a fast a
 
 .include "$ROOT/cells/core.spice"
 .include "$ROOT/benches/stimuli/stair.inc"
-.include "$ROOT/benches/stimuli/core_and_controller.inc"
+.include "$ROOT/benches/stimuli/core.inc"
+.include "$ROOT/benches/stimuli/controller.inc"
 .include "$ROOT/benches/stimuli/calibrating.inc"
 
 .control

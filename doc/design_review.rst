@@ -22,8 +22,9 @@ R3        fatal     +410 mV input: the fine comparator at boundary 64    The ali
                     has switched, alignment adds a fold and DOUT wraps                                                         ``convert`` bench. The logic bench comes with
                     to 0.                                                                                                      the controller's own test bench (not built).
 R4        serious   Folder gain of about 2, not 5: a 5 mV comparator     PMOS bleeds carry most of the load current so that    ``comp`` bench (offset search, decision time,
-                    offset costs 2.5 mV at the input and 0.5 LSB of DNL. I_T R_L is about 0.5 V. Comparators sized for         kickback) at tt; its mismatch run was not made
-                                                                         sigma(Vos) of 2 to 3 mV.                              yet. ``foldcal``. The model's DNL is not built.
+                    offset costs 2.5 mV at the input and 0.5 LSB of DNL. I_T R_L is about 0.5 V. Comparators sized for         kickback); 30 samples at tt give sigma 4.1 mV,
+                                                                         sigma(Vos) of 2 to 3 mV.                              listed. ``foldcal``. The model's DNL is not
+                                                                                                                               built.
 R5        serious   A sign-only search ends a step below the crossing.   DEC turns on a half-size unit during each decision,   ``foldcal`` (residual); the stair runs. The
                                                                          so the search ends on the nearest code.               controller's own bench comes with the model.
 R6        serious   Follower gain of 0.98 moves the end crossings by     The V/I loop sees the reference span through two      ``levels`` bench (crossing error, tt and

@@ -10,15 +10,15 @@ def _bus(prefix, width, first_high=True):
     return " ".join(f"{prefix}{bit}" for bit in bits)
 
 
-def core_and_controller():
-    """The core, its bench-side sources and the controller in d_cosim.
+def core():
+    """The core with its bench-side sources and the controller's input load.
 
     The supply node is avdd, not vdd: ngspice puts the parameter vdd in place of a
     node of that name on a continued instance line.
 
-    The bench reaches the core through real source impedances. The controller's
-    outputs are digital nodes ctl_*; a deck either bridges them onto the core's
-    control nets or drives those nets itself.
+    The bench reaches the core through real source impedances. A deck either
+    bridges the controller's outputs (digital nodes ctl_*) onto the core's control
+    nets or drives those nets itself.
     """
     lines = [HEADER, "* bench drives"]
     lines += [
@@ -42,10 +42,15 @@ def core_and_controller():
     ]
     lines += [f"Cfine{bit} fine{bit} 0 2f" for bit in range(16)]
     lines += [f"Ccoarse{bit} coarse{bit} 0 2f" for bit in range(3)]
+    return "\n".join(lines) + "\n"
+
+
+def controller():
+    """The controller in d_cosim, reading the comparators and driving digital nodes ctl_*."""
+    lines = [HEADER]
     inputs = f"{_bus('coarse', 3)} {_bus('fine', 16)} rstns clk"
     digital = f"{_bus('d_coarse', 3)} {_bus('d_fine', 16)} d_rstn d_clk"
     lines += [
-        "",
         "* controller: Icarus in d_cosim, ports of at most 32 bits",
         '.model adc_controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/adc_ctrl.vvp"] delay=10p',
         ".model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p",
@@ -86,6 +91,7 @@ def fixed_trims(code=0b1000):
 
 def write_all(folder):
     folder = Path(folder)
-    (folder / "core_and_controller.inc").write_text(core_and_controller())
+    (folder / "core.inc").write_text(core())
+    (folder / "controller.inc").write_text(controller())
     (folder / "calibrating.inc").write_text(calibrating())
     (folder / "fixed_trims.inc").write_text(fixed_trims())

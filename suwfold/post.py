@@ -36,13 +36,18 @@ def _calibration_cycles(names, data, schedule):
     return int(np.ceil((rise - release) / stimulus.FAST_PERIOD))
 
 
-def stair(folder):
-    schedule = stimulus.stair_schedule()
-    figures = {}
+def _calibrated_run(folder, schedule):
+    """DOUT and DONE of a calibrating run, its cycle count, and its trim codes printed."""
     names, data = capture.read_wrdata(Path(folder) / "dout.txt")
-    figures["cal_cycles"] = _calibration_cycles(names, data, schedule)
+    figures = {"cal_cycles": _calibration_cycles(names, data, schedule)}
     trims = _trim_codes(Path(folder) / "run.log")
     print("trim codes by crossing: " + " ".join(str(code) for code in trims))
+    return names, data, figures
+
+
+def stair(folder):
+    schedule = stimulus.stair_schedule()
+    names, data, figures = _calibrated_run(folder, schedule)
     for mode in ("fast", "slow"):
         codes = capture.sample_codes(names, data, schedule.read_times(mode))
         print(f"{mode} codes: " + " ".join(str(code) for code in codes))
@@ -53,10 +58,7 @@ def stair(folder):
 
 def powerup(folder):
     schedule = stimulus.powerup_schedule()
-    names, data = capture.read_wrdata(Path(folder) / "dout.txt")
-    figures = {"cal_cycles": _calibration_cycles(names, data, schedule)}
-    trims = _trim_codes(Path(folder) / "run.log")
-    print("trim codes by crossing: " + " ".join(str(code) for code in trims))
+    names, data, figures = _calibrated_run(folder, schedule)
     codes = capture.sample_codes(names, data, schedule.read_times())
     print("codes: " + " ".join(str(code) for code in codes))
     figures["code_errors"] = staircase.code_errors(codes, schedule.expected())

@@ -31,13 +31,13 @@ another run. No figure comes from the model, which is not built yet.
 
 | Row | Figure (tt / ss_cold / ff_hot) | Limit | Met | Run |
 |---|---|---|---|---|
-| convert_typical | 40 code errors of 68 samples (tt only) | 0 | no | convert bench |
-| trim_range | TRIMRANGE | ≥ 17 mV | no | trim bench, worse mode |
-| trim_step | TRIMSTEP | ≤ 2.5 mV | at tt, ss_cold | trim bench, worse mode |
-| fold_residual | RESIDUAL | ≤ 3 mV | at tt, ss_cold | foldcal bench, worst of 30 samples |
-| fold_pretrim (stretch) | PRETRIM | ≤ 17 mV | | foldcal bench, worst of 30 samples |
-| power_fast | POWERFAST (tt only) | ≤ 11 mW | POWERFASTMET | power bench |
-| power_slow | POWERSLOW (tt only) | ≤ 4 mW | POWERSLOWMET | power bench |
+| convert_typical | 37 code errors of 68 samples (tt only) | 0 | no | convert bench |
+| trim_range | 11.5 / 10.9 / 13.0 mV | ≥ 17 mV | no | trim bench, worse mode |
+| trim_step | 2.28 / 1.96 / 3.41 mV | ≤ 2.5 mV | at tt, ss_cold | trim bench, worse mode |
+| fold_residual | 2.9 / 2.2 / 8.5 mV | ≤ 3 mV | at tt, ss_cold | foldcal bench, worst of 30 samples |
+| fold_pretrim (stretch) | 15.1 / 13.7 / 29.0 mV | ≤ 17 mV | | foldcal bench, worst of 30 samples |
+| power_fast | 5.99 mW (tt only) | ≤ 11 mW | yes | power bench |
+| power_slow | 3.56 mW (tt only) | ≤ 4 mW | yes | power bench |
 | bias_stability | 71.0 / 70.9 / 72.0 deg | ≥ 60 deg | yes | bias bench |
 | cal_cycles and the staircase rows | not run in CI | | no | see doc/runs.rst |
 | model, logic and flow rows | not built | | no | |
@@ -49,14 +49,15 @@ Rows of the design review's own cases:
 | reset_wait (bias start-up) | 1303 / 2120 / 1163 ns | ≤ 2500 ns | bias bench |
 | speed_wait (bias after SPEED falls) | 226 / 202 / 282 ns | ≤ 400 ns | bias bench |
 | mux_off_input (tap error, inputs at 0 V) | 0.003 / 0.003 / 0.35 mV | ≤ 1 mV | levels bench |
-| string_crossing | 1.5 / 6.9 / 13.0 mV | ≤ 3 mV | levels bench |
+| string_crossing | 1.5 / 3.2 / 13.0 mV | ≤ 3 mV | levels bench |
 | hold_linearity | 1.4 / 2.1 / 5.1 mV | ≤ 3 mV | th bench |
 | hold_settling | 1.5 / 2.5 / 6.8 mV | ≤ 3 mV | th bench |
 | hold_time | 3.52 / 3.80 / 3.38 ns | 3.3 to 3.7 ns | clkgen bench |
 
 The comparator bench reads an offset of 0.02 mV without mismatch and a decision
 time of 413 ps for a 1 mV input at tt (`signoff sim signoff/adc.toml comp
---corner tt`); its mismatch run has not been made. RST_N must stay low for 2.5 us
+--corner tt`). Over 30 mismatch samples at tt the offset has a sigma of 4.1 mV
+(`--samples 30`), above the 2 to 3 mV planned. RST_N must stay low for 2.5 us
 after the supply is up and for 400 ns after SPEED changes; the bias settles within
 those times at every corner in the bias bench.
 
