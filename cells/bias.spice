@@ -1,11 +1,11 @@
 * Bias: IBIAS mirrors, V/I loop through replica followers, VB
-.subckt bias VREFP VREFN IBIAS SPEED NS NT NU NL VB VDD VSS
+.subckt bias VREFP VREFN IBIAS SPEED NS NC NT NU NL VB VDD VSS
 
 * speed select
 XMspn speedb SPEED VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMspp speedb SPEED VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* IBIAS reference, 5 uA per 2/1 unit in both modes
+* IBIAS reference, 5 uA per unit in both modes
 * two NT units take the 10 uA
 XMib IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 XMibm pref IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
@@ -14,17 +14,17 @@ XMpref pref pref VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd
 
 * NT: 10 uA into 2 units (fast) or 8 units (slow)
 XMntf NT pref VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
-XMntd NT NT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+XMntd NT NT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
 * six more units share the current in slow mode
-XMnts nt_slow NT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6
+XMnts nt_slow NT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=6 m=6
 * 4/0.15 switch: 7.5 uA, under 1 mV drop
 XMntsw NT speedb nt_slow VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * NL: a copy of the NT unit current
-XMnlm NL NT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+XMnlm NL NT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
 XMnld NL NL VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 
-* Replica followers at the th followers' current density (75 uA on 20 um)
+* Replica followers at the th followers' current density (100 uA on 20 um)
 * Their source difference is the reference span times the follower gain, so the
 * loop current, and with it the string step, carries that gain.
 XMrp rep_d VREFP rep_p rep_p sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2
@@ -34,20 +34,22 @@ XMrn rep_d VREFN rep_n rep_n sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 
 * voltage as the th followers, whose gates sit near 1.2 V in hold. The short native devices
 * lose several percent of gain at low Vds, and the replicas must copy that loss.
 * The drop is twice the loop current on the loop poly, so it holds over corners.
-XRdrop0 VDD rdrop sky130_fd_pr__res_generic_po W=4 L=80
-XRdrop1 rdrop rep_d sky130_fd_pr__res_generic_po W=4 L=80
+XRdrop0 VDD rdrop sky130_fd_pr__res_generic_po W=4 L=60
+XRdrop1 rdrop rep_d sky130_fd_pr__res_generic_po W=4 L=60
 
 * Loop resistor, the strings' poly at the same width
-* Its length is 384 string segments over the hold gain C/(C+Cp) of th: the strings carry
-* six times the loop current and a tap step is 1/64 of the span.
-XRloop0 rep_p rloop1 sky130_fd_pr__res_generic_po W=4 L=111.5
-XRloop1 rloop1 rloop2 sky130_fd_pr__res_generic_po W=4 L=111.5
-XRloop2 rloop2 rloop3 sky130_fd_pr__res_generic_po W=4 L=111.5
-XRloop3 rloop3 sense sky130_fd_pr__res_generic_po W=4 L=111.5
+* Its length is 384 string segments (0.75 um each) over the hold gain C/(C+Cp) of th: the
+* strings carry six times the loop current and a tap step is 1/64 of the span.
+XRloop0 rep_p rloop1 sky130_fd_pr__res_generic_po W=4 L=83.6
+XRloop1 rloop1 rloop2 sky130_fd_pr__res_generic_po W=4 L=83.6
+XRloop2 rloop2 rloop3 sky130_fd_pr__res_generic_po W=4 L=83.6
+XRloop3 rloop3 sense sky130_fd_pr__res_generic_po W=4 L=83.6
 
-* loop sinks, 3 NS units each, drains near the string sinks' level
-XMsx sense NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=3 m=3
-XMsy rep_n NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=3 m=3
+* loop sinks, 4 NS units each, cascoded like the string sinks so that both see the same drain
+XMcx sense NC sense_s VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
+XMsx sense_s NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
+XMcy rep_n NC rep_s VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
+XMsy rep_s NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
 
 * OTA, output rises with sense - rep_n
 * 5 uA tail from the reference
@@ -77,12 +79,24 @@ XMsuk pmir start VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd
 
 * NS: 25 uA into one unit
 XMnsf NS pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=5 m=5
-XMnsd NS NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The diode is cascoded like the sinks, so the sinks copy its 25 uA at the same drain
+* voltage. Without it the sinks ran 9 % below the diode and every current taken from
+* pmir ran 9 % high.
+XMnsc NS NC ns_s VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMnsd ns_s NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* NU: 5 uA into 5 units (fast) or 20 units (slow)
-XMnuf NU pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnud NU NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
-XMnus nu_slow NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=15 m=15
+* NC: cascode gate of the NS sinks
+* 1/4 at 5 uA runs at four times the current density of an NS unit, which leaves the
+* sinks about 0.2 V of drain at tt, just above their saturation voltage.
+XMncf NC pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMncd NC NC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* NU: 20 uA into 20 units (fast) or 80 units (slow)
+* Four pmir units, not one: NU carries about 60 pF of DAC unit gates, and the diode's
+* transconductance sets how fast it settles after start-up and after SPEED changes.
+XMnuf NU pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
+XMnud NU NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=20 m=20
+XMnus nu_slow NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=60 m=60
 XMnusw NU speedb nu_slow VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VB: a level of loop current on the loop poly, buffered by a PMOS follower
@@ -115,6 +129,7 @@ XCvb VB VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 mf=1
 
 * wire loads
 cwns NS VSS 100f
+cwnc NC VSS 100f
 cwnt NT VSS 100f
 cwnu NU VSS 100f
 cwnl NL VSS 100f

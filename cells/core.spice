@@ -2,28 +2,30 @@
 
 .subckt core INP INN VREFP VREFN IBIAS SPEED CLK CAL SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 DEC
 + TRIM63 TRIM62 TRIM61 TRIM60 TRIM59 TRIM58 TRIM57 TRIM56 TRIM55 TRIM54 TRIM53 TRIM52 TRIM51 TRIM50 TRIM49 TRIM48 TRIM47 TRIM46 TRIM45 TRIM44 TRIM43 TRIM42 TRIM41 TRIM40 TRIM39 TRIM38 TRIM37 TRIM36 TRIM35 TRIM34 TRIM33 TRIM32 TRIM31 TRIM30 TRIM29 TRIM28 TRIM27 TRIM26 TRIM25 TRIM24 TRIM23 TRIM22 TRIM21 TRIM20 TRIM19 TRIM18 TRIM17 TRIM16 TRIM15 TRIM14 TRIM13 TRIM12 TRIM11 TRIM10 TRIM9 TRIM8 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ FINE15 FINE14 FINE13 FINE12 FINE11 FINE10 FINE9 FINE8 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 COARSE2 COARSE1 COARSE0 VDD VSS
++ FINE15 FINE14 FINE13 FINE12 FINE11 FINE10 FINE9 FINE8 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 COARSE4 COARSE3 COARSE2 COARSE1 COARSE0 VDD VSS
 
 * references, bias and clocks
 Xladder VREFP VREFN TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0 VDD VSS ladder
-Xbias VREFP VREFN IBIAS SPEED NS NT NU NL VB VDD VSS bias
+Xbias VREFP VREFN IBIAS SPEED NS NC NT NU NL VB VDD VSS bias
 Xclkgen CLK TRK TRKE STBF STBC VDD VSS clkgen
 
 * input path; the negative tap of crossing n is TP[15-n]
 Xmux INP INN TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0 TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 CAL SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 MP MN VDD VSS mux
 Xth MP MN TRK TRKE VB OP ON VDD VSS th
-Xshift OP ON P0 P4 P8 P12 P16 P20 P24 P28 P32 P36 P40 P44 P48 P52 P56 P60 P64 P68 P14 P18 P34 P50 P54
-+ N0 N4 N8 N12 N16 N20 N24 N28 N32 N36 N40 N44 N48 N52 N56 N60 N64 N68 N14 N18 N34 N50 N54 NS VDD VSS shift
+Xshift OP ON P0 P4 P8 P12 P16 P20 P24 P28 P32 P36 P40 P44 P48 P52 P56 P60 P64 P68 P72 P76 P80 P84 P88 P92 P30 P46 P62
++ N0 N4 N8 N12 N16 N20 N24 N28 N32 N36 N40 N44 N48 N52 N56 N60 N64 N68 N72 N76 N80 N84 N88 N92 N30 N46 N62 NS NC VDD VSS shift
 
-* folders: trimmed pair j of folder f is crossing n = f + 4j
-Xfold0 P68 P52 P36 P20 P4 N0 N16 N32 N48 N64 FP0 FN0
-+ TRIM51 TRIM50 TRIM49 TRIM48 TRIM35 TRIM34 TRIM33 TRIM32 TRIM19 TRIM18 TRIM17 TRIM16 TRIM3 TRIM2 TRIM1 TRIM0 DEC SPEED NT NU NL VDD VSS fold
-Xfold1 P54 P56 P40 P24 P8 P14 N12 N28 N44 N60 FP1 FN1
-+ TRIM55 TRIM54 TRIM53 TRIM52 TRIM39 TRIM38 TRIM37 TRIM36 TRIM23 TRIM22 TRIM21 TRIM20 TRIM7 TRIM6 TRIM5 TRIM4 DEC SPEED NT NU NL VDD VSS fold
-Xfold2 N54 P60 P44 P28 P12 N14 N8 N24 N40 N56 FP2 FN2
-+ TRIM59 TRIM58 TRIM57 TRIM56 TRIM43 TRIM42 TRIM41 TRIM40 TRIM27 TRIM26 TRIM25 TRIM24 TRIM11 TRIM10 TRIM9 TRIM8 DEC SPEED NT NU NL VDD VSS fold
-Xfold3 N68 P64 P48 P32 P16 P0 N4 N20 N36 N52 FP3 FN3
-+ TRIM63 TRIM62 TRIM61 TRIM60 TRIM47 TRIM46 TRIM45 TRIM44 TRIM31 TRIM30 TRIM29 TRIM28 TRIM15 TRIM14 TRIM13 TRIM12 DEC SPEED NT NU NL VDD VSS fold
+* folders: trimmed pair j of folder f is crossing n = f + 4j at boundary k = 2 + 4n,
+* on taps P(k + 14) and N(78 - k); pairs 4 and 5 are the outer dummies one spacing
+* beyond, and pair 6 the centring pair on the strings' top taps
+Xfold0 P0 P80 P0 P64 P48 P32 P16 N0 N12 N92 N28 N44 N60 N76 FP0 FN0
++ TRIM51 TRIM50 TRIM49 TRIM48 TRIM35 TRIM34 TRIM33 TRIM32 TRIM19 TRIM18 TRIM17 TRIM16 TRIM3 TRIM2 TRIM1 TRIM0 DEC SPEED TRK NT NU NL VDD VSS fold
+Xfold1 P0 P84 P4 P68 P52 P36 P20 N0 N8 N88 N24 N40 N56 N72 FP1 FN1
++ TRIM55 TRIM54 TRIM53 TRIM52 TRIM39 TRIM38 TRIM37 TRIM36 TRIM23 TRIM22 TRIM21 TRIM20 TRIM7 TRIM6 TRIM5 TRIM4 DEC SPEED TRK NT NU NL VDD VSS fold
+Xfold2 P0 P88 P8 P72 P56 P40 P24 N0 N4 N84 N20 N36 N52 N68 FP2 FN2
++ TRIM59 TRIM58 TRIM57 TRIM56 TRIM43 TRIM42 TRIM41 TRIM40 TRIM27 TRIM26 TRIM25 TRIM24 TRIM11 TRIM10 TRIM9 TRIM8 DEC SPEED TRK NT NU NL VDD VSS fold
+Xfold3 P0 P92 P12 P76 P60 P44 P28 N0 N0 N80 N16 N32 N48 N64 FP3 FN3
++ TRIM63 TRIM62 TRIM61 TRIM60 TRIM47 TRIM46 TRIM45 TRIM44 TRIM31 TRIM30 TRIM29 TRIM28 TRIM15 TRIM14 TRIM13 TRIM12 DEC SPEED TRK NT NU NL VDD VSS fold
 
 * interpolation and fine comparators
 Xinterp FN3 FP3 FN2 FP2 FN1 FP1 FN0 FP0
@@ -46,8 +48,14 @@ Xfine14 Y28 Y29 STBF FINE14 FINEB14 VDD VSS comp
 Xfine15 Y30 Y31 STBF FINE15 FINEB15 VDD VSS comp
 
 * coarse comparators on the strings: boundaries 16, 32 and 48
-Xcoarse0 P18 N50 STBC COARSE0 COARSEB0 VDD VSS comp
-Xcoarse1 P34 N34 STBC COARSE1 COARSEB1 VDD VSS comp
-Xcoarse2 P50 N18 STBC COARSE2 COARSEB2 VDD VSS comp
+Xcoarse0 P30 N62 STBC COARSE0 COARSEB0 VDD VSS comp
+Xcoarse1 P46 N46 STBC COARSE1 COARSEB1 VDD VSS comp
+Xcoarse2 P62 N30 STBC COARSE2 COARSEB2 VDD VSS comp
+
+* range comparators at boundaries 66 and -2
+* Beyond the outer dummies' crossings the fine position repeats, so an input more than
+* eight codes past either end would align into the range. These two flag it.
+Xcoarse3 P80 N12 STBC COARSE3 COARSEB3 VDD VSS comp
+Xcoarse4 P12 N80 STBC COARSE4 COARSEB4 VDD VSS comp
 
 .ends core

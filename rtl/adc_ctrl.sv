@@ -4,8 +4,9 @@
 // new taps, then makes four decisions MSB first on the fine comparator at that folder's
 // own output, with DEC asserted so that the search lands on the code nearest the tap.
 // Conversion runs all the time: the fine and coarse bits are registered a cycle after
-// their sample and encoded into DOUT a cycle later, saturating at 0 and 63. Reset is
-// synchronous, so the clock must run while RST_N is low.
+// their sample and encoded into DOUT a cycle later, saturating at 0 and 63. Two range
+// comparators past either end force the saturation where the fine position repeats.
+// Reset is synchronous, so the clock must run while RST_N is low.
 
 `timescale 1ns / 1ps
 
@@ -13,7 +14,7 @@ module adc_ctrl (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [15:0] fine,
-    input  logic [2:0]  coarse,
+    input  logic [4:0]  coarse,
     output logic [5:0]  dout,
     output logic        done,
     output logic        cal,
@@ -74,7 +75,7 @@ module adc_ctrl (
 
     // conversion pipeline
     logic [15:0] fine_q;
-    logic [2:0]  coarse_q;
+    logic [4:0]  coarse_q;
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
@@ -105,11 +106,16 @@ module adc_ctrl (
         return 5'd1 - ones;
     endfunction
 
-    // The coarse thermometer gives the fold. Where its parity disagrees with the
-    // fine position's, the coarse comparator sits on the wrong side of a fold edge,
-    // and the fine position says which side is right.
-    function automatic logic [5:0] align(input logic [4:0] position, input logic [2:0] thermometer);
+    // Bits 2 to 0 of the coarse word are a thermometer that gives the fold. Where its
+    // parity disagrees with the fine position's, a coarse comparator sits on the wrong
+    // side of a fold edge, and the fine position says which side is right. Bit 3 is set
+    // above boundary 66 and bit 4 above boundary -2.
+    function automatic logic [5:0] align(input logic [4:0] position, input logic [4:0] thermometer);
         logic [1:0] fold;
+        if (!thermometer[4])
+            return 6'd0;
+        if (thermometer[3])
+            return 6'd63;
         fold = 2'(thermometer[0]) + 2'(thermometer[1]) + 2'(thermometer[2]);
         if (position[4] != fold[0]) begin
             if (position[3]) begin

@@ -36,20 +36,20 @@ def core():
         "* the converter",
         f"Xcore inp inn vrefp vrefn ibias speed clk core_cal {_bus('core_sel', 16)} core_dec",
         f"+ {_bus('core_trim', 64)}",
-        f"+ {_bus('fine', 16)} {_bus('coarse', 3)} avdd 0 core",
+        f"+ {_bus('fine', 16)} {_bus('coarse', 5)} avdd 0 core",
         "",
         "* flip-flop inputs of the controller",
     ]
     lines += [f"Cfine{bit} fine{bit} 0 2f" for bit in range(16)]
-    lines += [f"Ccoarse{bit} coarse{bit} 0 2f" for bit in range(3)]
+    lines += [f"Ccoarse{bit} coarse{bit} 0 2f" for bit in range(5)]
     return "\n".join(lines) + "\n"
 
 
 def controller():
     """The controller in d_cosim, reading the comparators and driving digital nodes ctl_*."""
     lines = [HEADER]
-    inputs = f"{_bus('coarse', 3)} {_bus('fine', 16)} rstns clk"
-    digital = f"{_bus('d_coarse', 3)} {_bus('d_fine', 16)} d_rstn d_clk"
+    inputs = f"{_bus('coarse', 5)} {_bus('fine', 16)} rstns clk"
+    digital = f"{_bus('d_coarse', 5)} {_bus('d_fine', 16)} d_rstn d_clk"
     lines += [
         "* controller: Icarus in d_cosim, ports of at most 32 bits",
         '.model adc_controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/adc_ctrl.vvp"] delay=10p',

@@ -128,7 +128,7 @@ def convert_schedule():
     return schedule
 
 
-def stair_schedule(calibration_cycles=88, speed_wait=400e-9):
+def stair_schedule(calibration_cycles=88, speed_wait=1e-6):
     """Calibration with the inputs at 0 V, fast staircase, SPEED low, slow staircase.
 
     The run starts from the settled operating point; the power-up case has its own

@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module adc_ctrl_cosim (
-    input  logic [20:0] digital_in,
+    input  logic [22:0] digital_in,
     output logic [24:0] control_out,
     output logic [31:0] trim_high,
     output logic [31:0] trim_low
@@ -15,7 +15,7 @@ module adc_ctrl_cosim (
         .clk    (digital_in[0]),
         .rst_n  (digital_in[1]),
         .fine   (digital_in[17:2]),
-        .coarse (digital_in[20:18]),
+        .coarse (digital_in[22:18]),
         .dout   (control_out[5:0]),
         .done   (control_out[6]),
         .cal    (control_out[7]),
