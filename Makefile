@@ -25,7 +25,7 @@ convert: cosim
 clean:
 	rm -rf $(BUILD)
 
-# Calibration and both staircases at one corner, two mismatch samples (over an hour a run)
+# Calibration and both staircases at one corner, two mismatch samples
 CORNER ?= tt
 stair: cosim
 	signoff sim runs/longruns.toml stair --corner $(CORNER)

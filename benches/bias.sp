@@ -14,28 +14,30 @@ Ribias ibias 0 1meg
 * A copy of cells/bias.spice, opened between the OTA output and the mirror gate. Keep it in
 * step with the cell. A 1 MH choke closes the loop at DC and a 1 F capacitor injects the test
 * signal, so T = -v(ota_out) / v(loop_g).
-.subckt bias_open VREFP VREFN IBIAS SPEED NS NT NU NL VB ota_out loop_g VDD VSS
+.subckt bias_open VREFP VREFN IBIAS SPEED NS NC NT NU NL VB ota_out loop_g VDD VSS
 XMspn speedb SPEED VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMspp speedb SPEED VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMib IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 XMibm pref IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 XMpref pref pref VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 XMntf NT pref VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
-XMntd NT NT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
-XMnts nt_slow NT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6
+XMntd NT NT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+XMnts nt_slow NT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=6 m=6
 XMntsw NT speedb nt_slow VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMnlm NL NT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+XMnlm NL NT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
 XMnld NL NL VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 XMrp rep_d VREFP rep_p rep_p sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2
 XMrn rep_d VREFN rep_n rep_n sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2
-XRdrop0 VDD rdrop sky130_fd_pr__res_generic_po W=4 L=80
-XRdrop1 rdrop rep_d sky130_fd_pr__res_generic_po W=4 L=80
-XRloop0 rep_p rloop1 sky130_fd_pr__res_generic_po W=4 L=111.5
-XRloop1 rloop1 rloop2 sky130_fd_pr__res_generic_po W=4 L=111.5
-XRloop2 rloop2 rloop3 sky130_fd_pr__res_generic_po W=4 L=111.5
-XRloop3 rloop3 sense sky130_fd_pr__res_generic_po W=4 L=111.5
-XMsx sense NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=3 m=3
-XMsy rep_n NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=3 m=3
+XRdrop0 VDD rdrop sky130_fd_pr__res_generic_po W=4 L=60
+XRdrop1 rdrop rep_d sky130_fd_pr__res_generic_po W=4 L=60
+XRloop0 rep_p rloop1 sky130_fd_pr__res_generic_po W=4 L=83.6
+XRloop1 rloop1 rloop2 sky130_fd_pr__res_generic_po W=4 L=83.6
+XRloop2 rloop2 rloop3 sky130_fd_pr__res_generic_po W=4 L=83.6
+XRloop3 rloop3 sense sky130_fd_pr__res_generic_po W=4 L=83.6
+XMcx sense NC sense_s VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
+XMsx sense_s NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
+XMcy rep_n NC rep_s VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
+XMsy rep_s NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
 XMotat ota_tail pref VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMota1 ota_d sense ota_tail ota_tail sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMota2 ota_out rep_n ota_tail ota_tail sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -48,10 +50,13 @@ XMsup start pref VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.122 as=0.1
 XMsud start NS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsuk pmir start VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMnsf NS pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=5 m=5
-XMnsd NS NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMnuf NU pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnud NU NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
-XMnus nu_slow NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=15 m=15
+XMnsc NS NC ns_s VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMnsd ns_s NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMncf NC pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMncd NC NC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnuf NU pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
+XMnud NU NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=20 m=20
+XMnus nu_slow NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=60 m=60
 XMnusw NU speedb nu_slow VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMvbl vb_level pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6
 XRvb0 vb_level rvb1 sky130_fd_pr__res_generic_po W=1 L=102.8
@@ -70,6 +75,7 @@ XMvbs VB pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.
 XMvbo VSS vb_gate VB VB sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCvb VB VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 mf=1
 cwns NS VSS 100f
+cwnc NC VSS 100f
 cwnt NT VSS 100f
 cwnu NU VSS 100f
 cwnl NL VSS 100f
@@ -80,14 +86,16 @@ cwsense sense VSS 20f
 Vdda VDDA 0 {vdd}
 Iibias_a 0 ibias_a 10u
 Ribias_a ibias_a 0 1meg
-Xopen vrefp vrefn ibias_a VDDA ns_a nt_a nu_a nl_a vb_a ota_out loop_g VDDA 0 bias_open
+Xopen vrefp vrefn ibias_a VDDA ns_a nc_a nt_a nu_a nl_a vb_a ota_out loop_g VDDA 0 bias_open
 Lbreak ota_out loop_g 1meg
 Cinject inject loop_g 1
 Vinject inject 0 DC 0 AC 1
-* NS gates of both strings, drains near the string bottoms
-Vnsd_a nsd_a 0 0.85
-Xnsload_p nsd_a ns_a 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=18 m=18
-Xnsload_n nsd_a ns_a 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=18 m=18
+* NS and NC gates of both strings, drains near the string bottoms
+Vnsd_a nsd_a 0 0.75
+Xncload_p nsd_a nc_a nsd_p 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=24 m=24
+Xnsload_p nsd_p ns_a 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=24 m=24
+Xncload_n nsd_a nc_a nsd_n 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=24 m=24
+Xnsload_n nsd_n ns_a 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=24 m=24
 cwns_a ns_a 0 200f
 Cvb_a vb_a 0 1p
 
@@ -105,13 +113,14 @@ Rtrke trk_src trke 50
 Vinp inp_src 0 0.9
 Rinp inp_src inp 50
 Rinn inp_src inn 50
-Xbias vrefp vrefn ibias_r speed ns nt nu nl vb VDDR 0 bias
+Xbias vrefp vrefn ibias_r speed ns nc nt nu nl vb VDDR 0 bias
 Xth inp inn trk trke vb op on VDDR 0 th
-Xshift op on p0 p4 p8 p12 p16 p20 p24 p28 p32 p36 p40 p44 p48 p52 p56 p60 p64 p68 p14 p18 p34 p50 p54 n0 n4 n8 n12 n16 n20 n24 n28 n32 n36 n40 n44 n48 n52 n56 n60 n64 n68 n14 n18 n34 n50 n54 ns VDDR 0 shift
-* stand-in loads: 20 pair tails on NT, trim units on NU, bleeds on NL
-Xntload VDDR nt 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=400 m=400
-Xnuload VDDR nu 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=260 m=260
-Xnlload 0 nl VDDR VDDR sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=80 m=80
+Xshift op on p0 p4 p8 p12 p16 p20 p24 p28 p32 p36 p40 p44 p48 p52 p56 p60 p64 p68 p72 p76 p80 p84 p88 p92 p30 p46 p62
++ n0 n4 n8 n12 n16 n20 n24 n28 n32 n36 n40 n44 n48 n52 n56 n60 n64 n68 n72 n76 n80 n84 n88 n92 n30 n46 n62 ns nc VDDR 0 shift
+* stand-in loads of the four folders: 56 tail units on NT, 434 units on NU, 90 bleeds on NL each
+Xntload VDDR nt 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=224 m=224
+Xnuload VDDR nu 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1736 m=1736
+Xnlload 0 nl VDDR VDDR sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=360 m=360
 
 .control
 set num_threads=1
@@ -135,14 +144,14 @@ echo "loop_ugf_mhz = $&ugf"
 echo "phase_margin_deg = $&pm"
 
 * start-up after the ramp, and the move to slow mode
-save v(ns) v(nt) v(nu) v(nl) v(vb)
+save v(ns) v(nc) v(nt) v(nu) v(nl) v(vb)
 tran 1n 7u
 let before = time lt 3.99u
 let window = (time gt 3.9u) * before
 let ilast = length(time) - 1
 let tstart = 0
 let tspeed = 0
-foreach line ns nt nu nl vb
+foreach line ns nc nt nu nl vb
   let vfirst = vecmax(v($line) * window)
   let vlast = v($line)[ilast]
   let off1 = (abs(v($line) - vfirst) gt 0.005 * vfirst) * before

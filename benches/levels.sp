@@ -71,43 +71,38 @@ Vxsel15 sel15x 0 0
 Bsel15 sel15_src 0 V = v(VDD) * v(sel15x)
 Rsel15 sel15_src sel15 1k
 
-* sampling phases: hold from 0 to 3.5 ns, track to 6.25 ns, TRKE opening 150 ps before TRK
-Vtrk trk_src 0 PULSE(0 {vdd} 3.45n 100p 100p 2.65n 6.25n)
-Rtrk trk_src trk 50
-Vtrke trke_src 0 PULSE(0 {vdd} 3.45n 100p 100p 2.5n 6.25n)
-Rtrke trke_src trke 50
+* sampling phases from the clock generator, 160 MS/s
+Vclk clk_src 0 PULSE(0 {vdd} 2n 60p 60p 3.065n 6.25n)
+Rclk clk_src clk 50
+Xclkgen clk trk trke stbf stbc VDD 0 clkgen
+* the fine comparators' strobe inputs
+Cstbf stbf 0 300f
 
 * front end
 Xladder vrefp vrefn tp15 tp14 tp13 tp12 tp11 tp10 tp9 tp8 tp7 tp6 tp5 tp4 tp3 tp2 tp1 tp0 VDD 0 ladder
 Xmux inp inn tp15 tp14 tp13 tp12 tp11 tp10 tp9 tp8 tp7 tp6 tp5 tp4 tp3 tp2 tp1 tp0 tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 cal sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 outp outn VDD 0 mux
 Xth outp outn trk trke vb op on VDD 0 th
-Xshift op on p0 p4 p8 p12 p16 p20 p24 p28 p32 p36 p40 p44 p48 p52 p56 p60 p64 p68 p14 p18 p34 p50 p54 n0 n4 n8 n12 n16 n20 n24 n28 n32 n36 n40 n44 n48 n52 n56 n60 n64 n68 n14 n18 n34 n50 n54 ns VDD 0 shift
-Xbias vrefp vrefn ibias speed ns nt nu nl vb VDD 0 bias
+Xshift op on p0 p4 p8 p12 p16 p20 p24 p28 p32 p36 p40 p44 p48 p52 p56 p60 p64 p68 p72 p76 p80 p84 p88 p92 p30 p46 p62
++ n0 n4 n8 n12 n16 n20 n24 n28 n32 n36 n40 n44 n48 n52 n56 n60 n64 n68 n72 n76 n80 n84 n88 n92 n30 n46 n62 ns nc VDD 0 shift
+Xbias vrefp vrefn ibias speed ns nc nt nu nl vb VDD 0 bias
 
-* stand-in folder pair on the mid-scale crossing taps (P36, N32), 8/0.5 LVT, 100 uA tail from NT
-Xpair1 VDD p34 tail 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xpair2 VDD n34 tail 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xtail tail nt 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=20 m=20
-
-* stand-in loads of NU and NL
-Xnuload VDD nu 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=40 m=40
-Xnlload 0 nl VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=40 m=40
+.include "$ROOT/benches/strings_load.inc"
 
 .control
 set num_threads=1
-save v(p4) v(n64) v(p36) v(n32) v(p64) v(n4) v(xbias.rep_p) v(xbias.rep_n) v(xbias.sense) v(p0) v(xbias.vb_level) v(vdd) v(vb) v(op) v(on) v(outp) v(outn) v(tail) v(ns) v(nt) v(nu) v(nl) v(vrefp) v(vrefn) v(xth.gate_p) v(xth.gate_n) v(p68) v(n68) v(p34) v(n34) v(p4) v(n64) v(p20) v(n48) v(p36) v(n32) v(p52) v(n16) v(p64) v(n4) v(tp15) v(tp0)
-let tm = 22.15n
+save v(stbf) v(p16) v(n76) v(p32) v(n60) v(p48) v(n44) v(p64) v(n28) v(p76) v(n16) v(p92) v(n92) v(p0) v(op) v(on) v(outp) v(outn) v(vb) v(vdd) v(xbias.vb_level) v(xbias.rep_p) v(xbias.rep_n) v(xbias.sense) v(xfold0.tailp2) v(ns) v(nc) v(nt) v(nu) v(nl) v(vrefp) v(vrefn) v(xth.gate_p) v(xth.gate_n) v(p20) v(n72) v(p80) v(n12) v(tp15) v(tp0)
 
-* normal path, one DC input a boundary; k = 2 first for the gain
+* normal path, one DC input a boundary, read at the third fine strobe; k = 2 first for the gain
 set emax = 0
 foreach k 2 18 34 50 62
   let vd = ($k - 32) * 12.5m
   alter @vinp[dc] = 0.9 + vd / 2
   alter @vinn[dc] = 0.9 - vd / 2
-  tran 20p 22.15n
-  let last = length(time) - 1
-  let kp = $k + 2
-  let kn = 66 - $k
+  tran 20p 27n
+  meas tran tstrobe when v(stbf)=0.9 rise=3
+  let last = floor(mean(time lt tstrobe) * length(time) + 0.5) - 1
+  let kp = $k + 14
+  let kn = 78 - $k
   let vtp = v(p$&kp)[last]
   let vtn = v(n$&kn)[last]
   let opm = v(op)[last]
@@ -125,8 +120,8 @@ foreach k 2 18 34 50 62
     let vbm = v(vb)[last]
     let gpm = v(xth.gate_p)[last]
     let gnm = v(xth.gate_n)[last]
-    let cm34 = v(p34)[last]
-    let tailm = v(tail)[last]
+    let cm34 = v(p48)[last]
+    let tailm = v(xfold0.tailp2)[last]
     let nsm = v(ns)[last]
     let ntm = v(nt)[last]
     let num = v(nu)[last]
@@ -146,12 +141,12 @@ foreach k 2 18 34 50 62
     echo "nl = $&nlm"
     let repd = v(xbias.rep_p)[last] - v(xbias.rep_n)[last]
     let osd = v(xbias.sense)[last] - v(xbias.rep_n)[last]
-    let istr = (v(p0)[last] - v(p68)[last]) / 68
+    let istr = (v(p0)[last] - v(p92)[last]) / 92
     echo "diag replica diff $&repd ota in $&osd string drop per segment $&istr"
   end
   if $k = 62
     let gtop = v(xth.gate_p)[last]
-    let bottom = v(n68)[last]
+    let bottom = v(n92)[last]
     let vds = v(vdd)[0] - opm
     let g = (opm - onm) / vd
     echo "gate_hold_top = $&gtop"
@@ -171,10 +166,11 @@ alter vxcal dc = 1
 set calmax = 0
 foreach n 0 8 15
   alter vxsel$n dc = 1
-  tran 20p 22.15n
-  let last = length(time) - 1
-  let kp = 4 + 4 * $n
-  let kn = 64 - 4 * $n
+  tran 20p 27n
+  meas tran tstrobe when v(stbf)=0.9 rise=3
+  let last = floor(mean(time lt tstrobe) * length(time) + 0.5) - 1
+  let kp = 16 + 4 * $n
+  let kn = 76 - 4 * $n
   let vtp = v(p$&kp)[last]
   let vtn = v(n$&kn)[last]
   let e = abs(vtp - vtn) / $gain * 1000
@@ -191,8 +187,9 @@ alter vxsel15 dc = 1
 foreach vin 0 1.4
   alter @vinp[dc] = $vin
   alter @vinn[dc] = $vin
-  tran 20p 22.15n
-  let last = length(time) - 1
+  tran 20p 27n
+  meas tran tstrobe when v(stbf)=0.9 rise=3
+  let last = floor(mean(time lt tstrobe) * length(time) + 0.5) - 1
   let ideal = v(vrefn)[last] + 62 / 64 * (v(vrefp)[last] - v(vrefn)[last])
   let e = (v(outp)[last] - ideal) * 1000
   if $vin = 0

@@ -21,7 +21,9 @@ let fast_mw = -ifast*v(avdd)[0]*1000
 echo "fast_mw = $&fast_mw"
 
 alter vspeed dc = 0
-alter @vclk[pulse] = [ 0 $&v(avdd)[0] 1n 60p 60p 12.44n 25n ]
+* the pulse vector takes plain numbers only, so the supply level goes through a variable
+let vhigh = v(avdd)[0]
+alter @vclk[pulse] = [ 0 $&vhigh 1n 60p 60p 12.44n 25n ]
 alter @vinp[sin] = [ 0.9 0.19 7.75e6 ]
 alter @vinn[sin] = [ 0.9 -0.19 7.75e6 ]
 tran 1n 200n

@@ -25,14 +25,15 @@ mux     INP INN TP[15:0] TN[15:0] CAL SEL[15:0] OUTP     CAL low: OUTP = INP, OU
         OUTN                                             OUTP = TP[n], OUTN = TN[n] for the SEL[n] high
 th      INP INN TRK TRKE VB OP ON                        OP, ON are the follower sources; the strings
                                                          are their load
-shift   OP ON, taps P0 to P68 in steps of 4, P14 P18     two strings of 68 half-LSB segments, each to
-        P34 P50 P54, the same N taps, NS                 an NS sink
+shift   OP ON, taps P0 to P92 in steps of 4, P30 P46     two strings of 92 half-LSB segments, each to
+        P62, the same N taps, NS NC                      a cascoded NS sink
 ladder  VREFP VREFN TP[15:0]                             TP[n] is tap 2 + 4n of 64, counted from VREFN
-fold    GP[4:0] GN[4:0] OUTP OUTN TRIM[15:0] DEC SPEED   pair j has gates GP[j], GN[j] and the code
-        NT NU NL                                         TRIM[4j+3:4j]
+fold    GP[6:0] GN[6:0] OUTP OUTN TRIM[15:0] DEC SPEED   trimmed pair j (0 to 3) has gates GP[j],
+        EQ NT NU NL                                      GN[j] and the code TRIM[4j+3:4j]; EQ high
+                                                         shorts OUTP to OUTN
 interp  F[7:0] Y[31:0]                                   F[2f] = OUTP of folder f, F[2f+1] = OUTN
 comp    INP INN STB Q QB                                 Q high when INP > INN at the rising STB
-bias    VREFP VREFN IBIAS SPEED NS NT NU NL VB
+bias    VREFP VREFN IBIAS SPEED NS NC NT NU NL VB
 clkgen  CLK TRK TRKE STBF STBC
 ======= ================================================ =============================================
 
@@ -52,7 +53,8 @@ separate instances wherever two currents must mismatch independently.
 Line  Unit device                       Fast        Slow        Source
 ===== ================================= =========== =========== =========================
 NS    nfet_01v8, W = 5 um, L = 1 um     25 uA       25 uA       V/I loop (reference span)
-NT    nfet_01v8, W = 2 um, L = 1 um     5 uA        1.25 uA     IBIAS
+NC    cascode gate of the NS sinks      about 1.0 V             V/I loop (reference span)
+NT    nfet_01v8, W = 8 um, L = 4 um     5 uA        1.25 uA     IBIAS
 NU    nfet_01v8, W = 1 um, L = 4 um     1 uA        0.25 uA     V/I loop (reference span)
 NL    pfet_01v8, W = 2 um, L = 1 um     5 uA        1.25 uA     IBIAS
 VB    follower-side plate level         about 1.0 V             bias cell, low impedance
@@ -66,26 +68,33 @@ String taps
 
 Tap P_i of the positive string sits i half-LSB segments (6.25 mV each, times
 the sample-and-hold gain) below OP, and N_i likewise below ON. A pair on
-P_i and N_(68-i) crosses at boundary k = i - 2.
+P_i and N_(92-i) crosses at boundary k = i - 14, so the strings reach from
+k = -14 to 78.
 
-====== ======================================== ===================== ==================
-Folder Trimmed pairs j = 0..3 (GP[j], GN[j])    Fifth pair (GP4, GN4) Crossings (k)
-====== ======================================== ===================== ==================
-0      P(4 + 16j), N(64 - 16j)                  P68, N0               2 18 34 50 (66)
-1      P(8 + 16j), N(60 - 16j)                  P54, P14              6 22 38 54
-2      P(12 + 16j), N(56 - 16j)                 N54, N14              10 26 42 58
-3      P(16 + 16j), N(52 - 16j)                 N68, P0               14 30 46 62 (-2)
-====== ======================================== ===================== ==================
+====== ============================ ================== ==================== ================
+Folder Trimmed pairs j = 0..3       Outer dummies      Centring (GP6, GN6)  Crossings (k)
+       (GP[j], GN[j])               (GP4/GN4, GP5/GN5)
+====== ============================ ================== ==================== ================
+0      P(16 + 16j), N(76 - 16j)     P0/N92, P80/N12    P0, N0               2 18 34 50
+1      P(20 + 16j), N(72 - 16j)     P4/N88, P84/N8     P0, N0               6 22 38 54
+2      P(24 + 16j), N(68 - 16j)     P8/N84, P88/N4     P0, N0               10 26 42 58
+3      P(28 + 16j), N(64 - 16j)     P12/N80, P92/N0    P0, N0               14 30 46 62
+====== ============================ ================== ==================== ================
 
-The fifth pairs of folders 1 and 2 sit on two taps of one string 250 mV
-apart, so they carry a constant current. The coarse comparators read
-(P18, N50), (P34, N34) and (P50, N18), which are boundaries 16, 32 and 48.
+The outer dummies cross one pair spacing beyond each folder's end pairs (k =
+-14 + 4f and 66 + 4f), so every trimmed pair has a neighbour on each side.
+Folder 3's lower dummy (k = -2) and folder 0's upper dummy (k = 66) are also
+the neighbours of the end interpolations. The centring current is split into
+two halves on the top taps of the two strings. The coarse comparators read
+(P30, N62), (P46, N46) and (P62, N30), which are boundaries 16, 32 and 48, and
+two range comparators read (P80, N12) and (P12, N80), boundaries 66 and -2.
 
 Sign conventions
 ----------------
 
 Inside fold, pair j steers its current so that the folder output
-OUTP - OUTN rises with GP[j] - GN[j] for even j (0, 2, 4) and falls for odd j.
+OUTP - OUTN rises with GP[j] - GN[j] for j = 0, 2 and the upper dummy 5, and
+falls for j = 1, 3 and the lower dummy 4.
 A folder's output is therefore negative below its first crossing and
 alternates at each one. Crossing n (k = 2 + 4n) is pair j = n div 4 of folder
 f = n mod 4, and its trim code is TRIM[4n+3:4n] of the controller.
@@ -101,19 +110,27 @@ folders f and f + 1 the taps at 1/4, 1/2 and 3/4 serve comparators
 2 + 4f + 1, + 2 and + 3; between folder 3 and the inverted folder 0
 (OUTP3 to OUTN0 and OUTN3 to OUTP0) they serve comparators 15, 0 and 1.
 Y[2r] and Y[2r+1] are the positive and negative inputs of comparator r.
-Below the range (k < -2) comparators 14, 15, 0 and 1 read one and the others
-zero, and comparator r toggles at every boundary k = r (mod 16) from -2 to 66.
-From boundary 2 upwards the ones therefore fill from comparator 2 through one
-fold and empty from comparator 2 through the next.
+Comparator r toggles at every boundary k = r (mod 16) that the folders reach,
+from about -14 to 78, so the fine position repeats beyond the range, which is
+why the range comparators exist. Just below boundary 2 comparators 14, 15, 0
+and 1 read one and the others zero. From boundary 2 upwards the ones fill from
+comparator 2 through one fold and empty from comparator 2 through the next.
 
 Clock phases
 ------------
 
 The bench clock has a 50 % duty cycle. Hold starts at the rising edge of CLK
-and lasts until 375 ps after its falling edge (3.5 ns of the 6.25 ns period in
-fast mode). TRKE falls first, opening the follower-side switches, and TRK
-follows. STBC strobes the coarse comparators about 1.2 ns into the hold, and
-STBF the fine ones at the falling edge of CLK, so the fine decision is made
-before tracking resumes. Each strobe is high while its comparators evaluate
-and low while they reset; the SR latches hold the result across the reset,
-and the controller registers them at the next rising edge of CLK.
+and lasts until about 1.5 ns after its falling edge (4.7 ns of the 6.25 ns
+period at tt in fast mode). TRKE falls first, opening the follower-side
+switches, and TRK follows. The folder outputs are shorted while TRK is high, so
+every hold starts them from zero difference. STBC strobes the coarse and range
+comparators about 2.8 ns into the hold, and STBF the fine ones about 1.4 ns
+after the falling edge of CLK. One chain of long-channel inverters delays both
+STBF and the end of the hold, so the decision window between them (about
+0.5 ns) scales with the corner. Each strobe is high while its comparators
+evaluate and low while they reset. The SR latches hold the result across the
+reset, and the controller registers them at the next rising edge of CLK.
+
+The controller's COARSE[2:0] is the thermometer of boundaries 16, 32 and 48,
+COARSE[3] is high above boundary 66 and COARSE[4] above boundary -2. Inputs
+past either range comparator read 63 or 0.

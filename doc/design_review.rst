@@ -18,9 +18,10 @@ R1        fatal     Top-plate TG sampling at 1.2 V input common mode:    Bottom-
 R2        fatal     DAC current added to a pair's tail unbalances it     The DAC steers units inside the pair's split tail.    ``trim`` bench in both modes (trim_range and
                     against the fifth pair and blows slow-mode power.    SPEED divides I_T and I_u by 4 and multiplies R_L     trim_step print the worse mode); power_slow.
                                                                          and R_s by 4.
-R3        fatal     +410 mV input: the fine comparator at boundary 64    The alignment saturates at 0 and 63.                  Overrange levels (+-410 mV, +-600 mV) in the
-                    has switched, alignment adds a fold and DOUT wraps                                                         ``convert`` bench. The logic bench comes with
-                    to 0.                                                                                                      the controller's own test bench (not built).
+R3        fatal     +410 mV input: the fine comparator at boundary 64    The alignment saturates at 0 and 63. Since the outer  Overrange levels (+-410 mV, +-600 mV) in the
+                    has switched, alignment adds a fold and DOUT wraps   dummies extend the fine crossings to boundaries -14   ``convert`` bench. The logic bench comes with
+                    to 0.                                                and 78, two range comparators at boundaries -2 and    the controller's own test bench (not built).
+                                                                         66 force 0 and 63 past the ends.
 R4        serious   Folder gain of about 2, not 5: a 5 mV comparator     PMOS bleeds carry most of the load current so that    ``comp`` bench (offset search, decision time,
                     offset costs 2.5 mV at the input and 0.5 LSB of DNL. I_T R_L is about 0.5 V. Comparators sized for         kickback); 30 samples at tt give sigma 4.1 mV,
                                                                          sigma(Vos) of 2 to 3 mV.                              listed. ``foldcal``. The model's DNL is not
@@ -29,13 +30,17 @@ R5        serious   A sign-only search ends a step below the crossing.   DEC tur
                                                                          so the search ends on the nearest code.               controller's own bench comes with the model.
 R6        serious   Follower gain of 0.98 moves the end crossings by     The V/I loop sees the reference span through two      ``levels`` bench (crossing error, tt and
                     7.7 mV, and small followers add 2.4 mV sigma.        replica followers. Followers of 60 um^2.              ss_cold); fold_pretrim; convert_typical.
-R7        serious   Fifth pairs of folders 1 and 2 crossing 8 to 12 LSB  Their gates sit on two taps of one string 250 mV      convert_typical; the stair rows in slow mode.
-                    from a trimmed crossing move it by up to 23 mV.      apart, a constant centring current.
+R7        serious   Fifth pairs of folders 1 and 2 crossing 8 to 12 LSB  Every folder now has two outer dummies and a          convert_typical; the stair rows in slow mode.
+                    from a trimmed crossing move it by up to 23 mV.      centring current in two halves on the strings' top
+                                                                         taps, so no untrimmed pair crosses inside the
+                                                                         range.
 R8        serious   Reach counted from code 1000 is only seven steps     trim_range measures from Vmid = (V7 + V8)/2.          ``trim`` bench.
                     up.
-R9        serious   At ss_cold the chain needs 0.84 ns of time constant  Strings carry the followers' whole 450 uA and the     ``th`` bench settling at every corner and the
-                    against 0.55 ns in a 2.9 ns hold.                    hold is 3.5 ns.                                       hold_time row; the stair rows at ss_cold once
-                                                                                                                               they run.
+R9        serious   At ss_cold the chain needs 0.84 ns of time constant  Strings carry the followers' whole 450 uA. The hold   ``levels`` bench at the fine strobe, the
+                    against 0.55 ns in a 2.9 ns hold.                    is now 4.7 ns at tt and the fine strobe comes 4.1 ns  ``clkgen`` bench (hold_time) and the stair rows.
+                                                                         after the track ends, and the folder outputs are      The end crossings still miss by about 0.75 LSB
+                                                                         shorted during track. The strings are still too slow  at tt (listed).
+                                                                         (doc/notes, strings and folders settling).
 R10       serious   Twelve staircase transients need about 3.5           One stair run calibrates once and runs both           A stair run took over an hour of CPU, so it
                     CPU-hours.                                           staircases.                                           runs as ``make stair`` and not yet in CI
                                                                                                                                (doc/runs.rst).

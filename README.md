@@ -13,9 +13,9 @@ that runs in the transistor benches through ngspice's d_cosim with Icarus.
 
 ```
  INP,INN ─► mux ─► S/H (bottom-plate TG) ─► native followers ─► OP,ON ─► strings ─┬─► 4 × fold ─► interp ×4 ─► 16 comp ─┐
-             ▲                                                                    └─► 3 coarse comp ───────────────────────┤
- VREFP,VREFN ─► ladder ── 16 calibration taps ┘                                                                           ▼
- IBIAS, SPEED ─► bias (V/I loop through replica followers) ─► string, tail and trim currents, VB       adc_ctrl: calibration,
+             ▲                                                   (92 segments)    ├─► 3 coarse comp ───────────────────────┤
+ VREFP,VREFN ─► ladder ── 16 calibration taps ┘                                   └─► 2 range comp ────────────────────────┤
+ IBIAS, SPEED ─► bias (V/I loop through replica followers) ─► string, tail and trim currents, VB       adc_ctrl: calibration,    ▼
  CLK ─► clkgen ─► TRK, TRKE, fine and coarse strobes                                                encoder, alignment ─► DOUT[5:0]
 ```
 
