@@ -20,16 +20,20 @@ let off = 0
 let cross = vector(16)
 
 * start from rest and wait for the bias loop
+* The wait is capped at 40 steps of 1.5 us: with mismatch at ss_cold NU can keep
+* creeping by more than 30 uV a step, and an open wait cost minutes a sample.
 stop when v(clock) > 8u
 tran 1u 1 0 1u uic
 let nuold = 0
 let settled = 0
-while settled = 0
+let waits = 0
+while (settled = 0) and (waits < 40)
   let last = length(time) - 1
   if abs(v(nu)[last] - nuold) < 30u
     let settled = 1
   end
   let nuold = v(nu)[last]
+  let waits = waits + 1
   delete all
   let t = time[last] + 1.5u
   stop when v(clock) > $&t
@@ -50,7 +54,8 @@ foreach fast 1 0
     stop when time ge $&ta
     resume
     let settled = 0
-    while settled = 0
+    let waits = 0
+    while (settled = 0) and (waits < 40)
       delete all
       let t = time[length(time) - 1] + 1.5u
       stop when v(clock) > $&t
@@ -60,6 +65,7 @@ foreach fast 1 0
         let settled = 1
       end
       let nuold = v(nu)[last]
+      let waits = waits + 1
     end
   end
   let last = length(time) - 1
