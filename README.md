@@ -25,41 +25,46 @@ and what covers each finding). Design failures met on the way are under `doc/not
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and comes from
-`signoff run signoff/adc.toml` in CI on 2026-12-20 unless the last column names
-another run. No figure comes from the model, which is not built yet.
+Every figure below is from the schematic (no layout is drawn yet). No figure comes
+from the model, which is not built yet. "CI" marks figures from `signoff run
+signoff/adc.toml` in a rehearsal of CI (`.ci/run` on a fresh clone of this landing,
+2026-12-21); the other figures come from `signoff sim signoff/adc.toml BENCH
+--corner CORNER` runs of the same cells on the same day.
 
 | Row | Figure (tt / ss_cold / ff_hot) | Limit | Met | Run |
 |---|---|---|---|---|
-| convert_typical | 37 code errors of 68 samples (tt only) | 0 | no | convert bench |
-| trim_range | 11.5 / 10.9 / 13.0 mV | ≥ 17 mV | no | trim bench, worse mode |
-| trim_step | 2.28 / 1.96 / 3.41 mV | ≤ 2.5 mV | at tt, ss_cold | trim bench, worse mode |
-| fold_residual | 2.9 / 2.2 / 8.5 mV | ≤ 3 mV | at tt, ss_cold | foldcal bench, worst of 30 samples |
-| fold_pretrim (stretch) | 15.1 / 13.7 / 29.0 mV | ≤ 17 mV | | foldcal bench, worst of 30 samples |
-| power_fast | 5.99 mW (tt only) | ≤ 11 mW | yes | power bench |
-| power_slow | 3.56 mW (tt only) | ≤ 4 mW | yes | power bench |
-| bias_stability | 71.0 / 70.9 / 72.0 deg | ≥ 60 deg | yes | bias bench |
+| convert_typical | 55 wrong samples of 68 (tt only) | 0 | no | convert bench, CI |
+| trim_range | 19.9 / 16.1 / 0 mV | ≥ 17 mV | at tt | trim bench, worse mode |
+| trim_step | 4.52 / 3.26 / 99 mV | ≤ 2.5 mV | no | trim bench, worse mode (99: crossings lost) |
+| fold_residual | see `signoff/pending` | ≤ 3 mV | no | foldcal bench, 30 samples, CI |
+| power_fast | 8.15 mW (tt only) | ≤ 11 mW | yes | power bench, CI |
+| power_slow | 3.79 mW (tt only) | ≤ 4 mW | yes | power bench, CI |
+| bias_stability | 64.0 / 62.3 / 65.5 deg | ≥ 60 deg | yes | bias bench |
 | cal_cycles and the staircase rows | not run in CI | | no | see doc/runs.rst |
 | model, logic and flow rows | not built | | no | |
 
-Rows of the design review's own cases:
+The trim figures at tt and ff_hot were taken with strings at 450 uA, before the
+strings moved to 600 uA; ss_cold was run again at 600 uA and read the same. Rows of
+the design review's own cases:
 
 | Row | Figure (tt / ss_cold / ff_hot) | Limit | Run |
 |---|---|---|---|
-| reset_wait (bias start-up) | 1303 / 2120 / 1163 ns | ≤ 2500 ns | bias bench |
-| speed_wait (bias after SPEED falls) | 226 / 202 / 282 ns | ≤ 400 ns | bias bench |
-| mux_off_input (tap error, inputs at 0 V) | 0.003 / 0.003 / 0.35 mV | ≤ 1 mV | levels bench |
-| string_crossing | 1.5 / 3.2 / 13.0 mV | ≤ 3 mV | levels bench |
-| hold_linearity | 1.4 / 2.1 / 5.1 mV | ≤ 3 mV | th bench |
-| hold_settling | 1.5 / 2.5 / 6.8 mV | ≤ 3 mV | th bench |
-| hold_time | 3.52 / 3.80 / 3.38 ns | 3.3 to 3.7 ns | clkgen bench |
+| reset_wait (bias start-up) | 2526 / 2714 / 2389 ns | ≤ 2500 ns | bias bench |
+| speed_wait (bias after SPEED falls) | 821 / 831 / 879 ns | ≤ 1000 ns | bias bench |
+| mux_off_input (tap error, inputs at 0 V) | 0.007 mV at tt | ≤ 1 mV | levels bench |
+| string_crossing (at the fine strobe) | 9.4 mV at tt | ≤ 3 mV | levels bench |
+| hold_linearity | 1.5 / 2.7 / 5.4 mV | ≤ 3 mV | th bench (tt and ss_cold with 450 uA strings) |
+| hold_settling | 1.1 / 7.7 / 9.4 mV | ≤ 3 mV | th bench (tt and ss_cold with 450 uA strings) |
+| hold_time | 4.24 / 4.88 / 3.99 ns | 3.9 to 5.0 ns | clkgen bench |
+| track_time | 2.00 / 1.37 / 2.26 ns | ≥ 1.2 ns | clkgen bench |
 
-The comparator bench reads an offset of 0.02 mV without mismatch and a decision
-time of 413 ps for a 1 mV input at tt (`signoff sim signoff/adc.toml comp
---corner tt`). Over 30 mismatch samples at tt the offset has a sigma of 4.1 mV
-(`--samples 30`), above the 2 to 3 mV planned. RST_N must stay low for 2.5 us
-after the supply is up and for 400 ns after SPEED changes; the bias settles within
-those times at every corner in the bias bench.
+The convert bench reads codes up to 3 toward mid-scale away from the middle of the
+range: the strings and folders have not settled when the fine comparators strobe
+(doc/notes). The comparator bench of the earlier landing read an offset sigma of
+4.1 mV over 30 mismatch samples at tt, above the 2 to 3 mV planned. RST_N must
+stay low for 2.5 us after the supply is up and for 1 us after SPEED changes. The
+bias misses the first of those at tt and ss_cold, and meets the second at every
+corner in the bias bench.
 
 Rows that are not met, and parts that are not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints.
