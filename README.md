@@ -36,7 +36,7 @@ signoff/adc.toml` in a rehearsal of CI (`.ci/run` on a fresh clone of this landi
 | convert_typical | 55 wrong samples of 68 (tt only) | 0 | no | convert bench, CI |
 | trim_range | 19.9 / 16.1 / 0 mV | ≥ 17 mV | at tt | trim bench, worse mode |
 | trim_step | 4.52 / 3.26 / 99 mV | ≤ 2.5 mV | no | trim bench, worse mode (99: crossings lost) |
-| fold_residual | see `signoff/pending` | ≤ 3 mV | no | foldcal bench, 30 samples, CI |
+| fold_residual | 36.0 mV, worst of 30 samples at three corners | ≤ 3 mV | no | foldcal bench, CI |
 | power_fast | 8.15 mW (tt only) | ≤ 11 mW | yes | power bench, CI |
 | power_slow | 3.79 mW (tt only) | ≤ 4 mW | yes | power bench, CI |
 | bias_stability | 64.0 / 62.3 / 65.5 deg | ≥ 60 deg | yes | bias bench |
@@ -51,8 +51,8 @@ the design review's own cases:
 |---|---|---|---|
 | reset_wait (bias start-up) | 2526 / 2714 / 2389 ns | ≤ 2500 ns | bias bench |
 | speed_wait (bias after SPEED falls) | 821 / 831 / 879 ns | ≤ 1000 ns | bias bench |
-| mux_off_input (tap error, inputs at 0 V) | 0.007 mV at tt | ≤ 1 mV | levels bench |
-| string_crossing (at the fine strobe) | 9.4 mV at tt | ≤ 3 mV | levels bench |
+| mux_off_input (tap error, inputs at 0 V) | 0.007 mV at tt, 0.35 mV at the worst corner | ≤ 1 mV | levels bench, CI for the worst corner |
+| string_crossing (at the fine strobe) | 9.4 mV at tt, 10.1 mV at the worst corner | ≤ 3 mV | levels bench, CI for the worst corner |
 | hold_linearity | 1.5 / 2.7 / 5.4 mV | ≤ 3 mV | th bench (tt and ss_cold with 450 uA strings) |
 | hold_settling | 1.1 / 7.7 / 9.4 mV | ≤ 3 mV | th bench (tt and ss_cold with 450 uA strings) |
 | hold_time | 4.24 / 4.88 / 3.99 ns | 3.9 to 5.0 ns | clkgen bench |
