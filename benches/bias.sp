@@ -20,20 +20,20 @@ XMspp speedb SPEED VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.
 XMib IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 XMibm pref IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 XMpref pref pref VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
-XMntf NT pref VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
-XMntd NT NT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
-XMnts nt_slow NT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=6 m=6
-XMntsw NT speedb nt_slow VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMntf NT pref VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
+XMntd NT NT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4 m=4
+XMnts nt_slow NT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=12 m=12
+XMntsw NT speedb nt_slow VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMnlm NL NT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
 XMnld NL NL VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 XMrp rep_d VREFP rep_p rep_p sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2
 XMrn rep_d VREFN rep_n rep_n sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2
 XRdrop0 VDD rdrop sky130_fd_pr__res_generic_po W=4 L=60
 XRdrop1 rdrop rep_d sky130_fd_pr__res_generic_po W=4 L=60
-XRloop0 rep_p rloop1 sky130_fd_pr__res_generic_po W=4 L=83.6
-XRloop1 rloop1 rloop2 sky130_fd_pr__res_generic_po W=4 L=83.6
-XRloop2 rloop2 rloop3 sky130_fd_pr__res_generic_po W=4 L=83.6
-XRloop3 rloop3 sense sky130_fd_pr__res_generic_po W=4 L=83.6
+XRloop0 rep_p rloop1 sky130_fd_pr__res_generic_po W=4 L=81.8
+XRloop1 rloop1 rloop2 sky130_fd_pr__res_generic_po W=4 L=81.8
+XRloop2 rloop2 rloop3 sky130_fd_pr__res_generic_po W=4 L=81.8
+XRloop3 rloop3 sense sky130_fd_pr__res_generic_po W=4 L=81.8
 XMcx sense NC sense_s VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
 XMsx sense_s NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
 XMcy rep_n NC rep_s VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
@@ -47,13 +47,14 @@ XCc ota_out VSS sky130_fd_pr__cap_mim_m3_1 W=38 L=38 mf=1
 XMg pmir loop_g VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMpmir pmir pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=5 m=5
 XMsup start pref VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMsud start NS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsud start NC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsuk pmir start VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMnsf NS pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=5 m=5
-XMnsc NS NC ns_s VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMnsd ns_s NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMnsf NS pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=15 m=15
+XMnsc NS NC ns_s VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=3 m=3
+XMnsd ns_s NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=3 m=3
 XMncf NC pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMncd NC NC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMncd NC NC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMncc VSS NC VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=4 m=4
 XMnuf NU pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
 XMnud NU NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=20 m=20
 XMnus nu_slow NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=60 m=60
@@ -90,12 +91,12 @@ Xopen vrefp vrefn ibias_a VDDA ns_a nc_a nt_a nu_a nl_a vb_a ota_out loop_g VDDA
 Lbreak ota_out loop_g 1meg
 Cinject inject loop_g 1
 Vinject inject 0 DC 0 AC 1
-* NS and NC gates of both strings, drains near the string bottoms
+* NS and NC gates of the four strings (loaded and drive strings), drains near the string bottoms
 Vnsd_a nsd_a 0 0.75
-Xncload_p nsd_a nc_a nsd_p 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=24 m=24
-Xnsload_p nsd_p ns_a 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=24 m=24
-Xncload_n nsd_a nc_a nsd_n 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=24 m=24
-Xnsload_n nsd_n ns_a 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=24 m=24
+Xncload_p nsd_a nc_a nsd_p 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=48 m=48
+Xnsload_p nsd_p ns_a 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=48 m=48
+Xncload_n nsd_a nc_a nsd_n 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=48 m=48
+Xnsload_n nsd_n ns_a 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=48 m=48
 cwns_a ns_a 0 200f
 Cvb_a vb_a 0 1p
 
@@ -116,7 +117,7 @@ Rinn inp_src inn 50
 Xbias vrefp vrefn ibias_r speed ns nc nt nu nl vb VDDR 0 bias
 Xth inp inn trk trke vb op on VDDR 0 th
 Xshift op on p0 p4 p8 p12 p16 p20 p24 p28 p32 p36 p40 p44 p48 p52 p56 p60 p64 p68 p72 p76 p80 p84 p88 p92 p30 p46 p62
-+ n0 n4 n8 n12 n16 n20 n24 n28 n32 n36 n40 n44 n48 n52 n56 n60 n64 n68 n72 n76 n80 n84 n88 n92 n30 n46 n62 ns nc VDDR 0 shift
++ n0 n4 n8 n12 n16 n20 n24 n28 n32 n36 n40 n44 n48 n52 n56 n60 n64 n68 n72 n76 n80 n84 n88 n92 n30 n46 n62 ns nc speed VDDR 0 shift
 * stand-in loads of the four folders: 56 tail units on NT, 434 units on NU, 90 bleeds on NL each
 Xntload VDDR nt 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=224 m=224
 Xnuload VDDR nu 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1736 m=1736

@@ -174,7 +174,7 @@ R0c15 t0c15 b0c15 1k
 
 Xbias vrefp vrefn ibias speed ns nc nt nu nl vb vdd 0 bias
 Xshift op on p0 p4 p8 p12 p16 p20 p24 p28 p32 p36 p40 p44 p48 p52 p56 p60 p64 p68 p72 p76 p80 p84 p88 p92 p30 p46 p62
-+ n0 n4 n8 n12 n16 n20 n24 n28 n32 n36 n40 n44 n48 n52 n56 n60 n64 n68 n72 n76 n80 n84 n88 n92 n30 n46 n62 ns nc vdd 0 shift
++ n0 n4 n8 n12 n16 n20 n24 n28 n32 n36 n40 n44 n48 n52 n56 n60 n64 n68 n72 n76 n80 n84 n88 n92 n30 n46 n62 ns nc speed vdd 0 shift
 
 * folders, taps as in the core
 Xfold0 p0 p80 p0 p64 p48 p32 p16 n0 n12 n92 n28 n44 n60 n76 fp0 fn0

@@ -6,19 +6,20 @@ XMspn speedb SPEED VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 XMspp speedb SPEED VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * IBIAS reference, 5 uA per unit in both modes
-* two NT units take the 10 uA
 XMib IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 XMibm pref IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 * PMOS reference, same 2/1 unit as NL
 XMpref pref pref VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 
-* NT: 10 uA into 2 units (fast) or 8 units (slow)
-XMntf NT pref VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
-XMntd NT NT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
-* six more units share the current in slow mode
-XMnts nt_slow NT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=6 m=6
-* 4/0.15 switch: 7.5 uA, under 1 mV drop
-XMntsw NT speedb nt_slow VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NT: 20 uA into 4 units (fast) or 16 units (slow)
+* Four units rather than two: NT carries about 60 pF of tail gates, and with 10 uA it took
+* 2.3 us to settle after power-up at tt, longer than the published reset wait.
+XMntf NT pref VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
+XMntd NT NT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4 m=4
+* twelve more units share the current in slow mode
+XMnts nt_slow NT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=12 m=12
+* 8/0.15 switch: 15 uA, under 1 mV drop
+XMntsw NT speedb nt_slow VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * NL: a copy of the NT unit current
 XMnlm NL NT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
@@ -38,12 +39,14 @@ XRdrop0 VDD rdrop sky130_fd_pr__res_generic_po W=4 L=60
 XRdrop1 rdrop rep_d sky130_fd_pr__res_generic_po W=4 L=60
 
 * Loop resistor, the strings' poly at the same width
-* Its length is 384 string segments (0.75 um each) over the hold gain C/(C+Cp) of th: the
-* strings carry six times the loop current and a tap step is 1/64 of the span.
-XRloop0 rep_p rloop1 sky130_fd_pr__res_generic_po W=4 L=83.6
-XRloop1 rloop1 rloop2 sky130_fd_pr__res_generic_po W=4 L=83.6
-XRloop2 rloop2 rloop3 sky130_fd_pr__res_generic_po W=4 L=83.6
-XRloop3 rloop3 sense sky130_fd_pr__res_generic_po W=4 L=83.6
+* Each string carries six times the loop current and a tap step is 1/64 of the span, so the
+* loop resistor is 384 string segments (0.75 um each) over the ratio of the hold gain to
+* the replicas' gain. That ratio is 0.88 in the levels bench at tt. At 83.6 um a piece
+* (0.86) the step came out 2.2 % short and the end crossings sat 8 mV outward.
+XRloop0 rep_p rloop1 sky130_fd_pr__res_generic_po W=4 L=81.8
+XRloop1 rloop1 rloop2 sky130_fd_pr__res_generic_po W=4 L=81.8
+XRloop2 rloop2 rloop3 sky130_fd_pr__res_generic_po W=4 L=81.8
+XRloop3 rloop3 sense sky130_fd_pr__res_generic_po W=4 L=81.8
 
 * loop sinks, 4 NS units each, cascoded like the string sinks so that both see the same drain
 XMcx sense NC sense_s VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
@@ -70,26 +73,33 @@ XMpmir pmir pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd
 
 * start-up
 * With no loop current the replica sources float up near VDD and the OTA's PMOS pair
-* turns off, a stable zero state. While NS is low a pull-down on the mirror diode starts
-* the loop, and NS turns it off again.
+* turns off, a stable zero state. While NC is low a pull-down on the mirror diode starts
+* the loop, and NC turns it off again. NC, not NS: with no loop current the cascode of
+* the NS diode is off, so NS floats and can hold the pull-down off.
 * 0.42/4 from the reference: well under 1 uA
 XMsup start pref VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMsud start NS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsud start NC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsuk pmir start VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* NS: 25 uA into one unit
-XMnsf NS pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=5 m=5
-* The diode is cascoded like the sinks, so the sinks copy its 25 uA at the same drain
+* NS: 75 uA into three units
+* Three units rather than one: NS carries the gates of 96 string sinks, about 5 pF, and
+* its pole sits inside the loop. With one unit the phase margin fell to 56 deg at tt.
+XMnsf NS pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=15 m=15
+* The diode is cascoded like the sinks, so the sinks copy its 25 uA a unit at the same drain
 * voltage. Without it the sinks ran 9 % below the diode and every current taken from
 * pmir ran 9 % high.
-XMnsc NS NC ns_s VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMnsd ns_s NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMnsc NS NC ns_s VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=3 m=3
+XMnsd ns_s NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=3 m=3
 
 * NC: cascode gate of the NS sinks
-* 1/4 at 5 uA runs at four times the current density of an NS unit, which leaves the
-* sinks about 0.2 V of drain at tt, just above their saturation voltage.
+* 1/6 at 5 uA leaves the sinks about 0.26 V of drain at tt, 0.07 V above their saturation
+* voltage. With 1/4 they sat 0.18 V, at the edge of triode, and a hold step that moved NC by
+* 10 mV changed the string current by 1.8 % for several nanoseconds.
 XMncf NC pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMncd NC NC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMncd NC NC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NC decoupling, 2 pF of gate: the string bottoms kick NC through 96 cascodes every hold,
+* and the diode alone takes tens of nanoseconds to restore it
+XMncc VSS NC VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=4 m=4
 
 * NU: 20 uA into 20 units (fast) or 80 units (slow)
 * Four pmir units, not one: NU carries about 60 pF of DAC unit gates, and the diode's

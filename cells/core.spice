@@ -13,7 +13,7 @@ Xclkgen CLK TRK TRKE STBF STBC VDD VSS clkgen
 Xmux INP INN TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0 TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 CAL SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 MP MN VDD VSS mux
 Xth MP MN TRK TRKE VB OP ON VDD VSS th
 Xshift OP ON P0 P4 P8 P12 P16 P20 P24 P28 P32 P36 P40 P44 P48 P52 P56 P60 P64 P68 P72 P76 P80 P84 P88 P92 P30 P46 P62
-+ N0 N4 N8 N12 N16 N20 N24 N28 N32 N36 N40 N44 N48 N52 N56 N60 N64 N68 N72 N76 N80 N84 N88 N92 N30 N46 N62 NS NC VDD VSS shift
++ N0 N4 N8 N12 N16 N20 N24 N28 N32 N36 N40 N44 N48 N52 N56 N60 N64 N68 N72 N76 N80 N84 N88 N92 N30 N46 N62 NS NC SPEED VDD VSS shift
 
 * folders: trimmed pair j of folder f is crossing n = f + 4j at boundary k = 2 + 4n,
 * on taps P(k + 14) and N(78 - k); pairs 4 and 5 are the outer dummies one spacing

@@ -1,5 +1,5 @@
 * Level-shift strings below the followers, 92 half-LSB segments each
-.subckt shift OP ON P0 P4 P8 P12 P16 P20 P24 P28 P32 P36 P40 P44 P48 P52 P56 P60 P64 P68 P72 P76 P80 P84 P88 P92 P30 P46 P62 N0 N4 N8 N12 N16 N20 N24 N28 N32 N36 N40 N44 N48 N52 N56 N60 N64 N68 N72 N76 N80 N84 N88 N92 N30 N46 N62 NS NC VDD VSS
+.subckt shift OP ON P0 P4 P8 P12 P16 P20 P24 P28 P32 P36 P40 P44 P48 P52 P56 P60 P64 P68 P72 P76 P80 P84 P88 P92 P30 P46 P62 N0 N4 N8 N12 N16 N20 N24 N28 N32 N36 N40 N44 N48 N52 N56 N60 N64 N68 N72 N76 N80 N84 N88 N92 N30 N46 N62 NS NC SPEED VDD VSS
 
 * OP string
 * Each segment is 4/0.75 um of the bias loop's poly (about 9 ohm), so the step follows the
@@ -204,6 +204,308 @@ XRn92 sn91 N92 sky130_fd_pr__res_generic_po W=4 L=0.75
 XMcasn N92 NC sinkn VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=24 m=24
 XMsinkn sinkn NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=24 m=24
 
+* speed select
+XMspn speedb SPEED VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMspp speedb SPEED VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* OP drive string, fast mode only
+* A second string of the same segments and current hangs on the follower beside the
+* loaded one, with no load of its own, and drives every fourth tap of it through a switch.
+* The loaded string alone took about 3.5 ns to bring its far taps within 5 mV of a
+* 160 mV step, and the two together about 2 ns. The step stays the current times a
+* segment, so the taps do not move. In slow mode its sink is off and the switches open,
+* so it carries no current. Its top is joined to tap 0.
+XRdp1 P0 dp1 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp2 dp1 dp2 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp3 dp2 dp3 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp4 dp3 dp4 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp5 dp4 dp5 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp6 dp5 dp6 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp7 dp6 dp7 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp8 dp7 dp8 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp9 dp8 dp9 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp10 dp9 dp10 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp11 dp10 dp11 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp12 dp11 dp12 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp13 dp12 dp13 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp14 dp13 dp14 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp15 dp14 dp15 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp16 dp15 dp16 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp17 dp16 dp17 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp18 dp17 dp18 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp19 dp18 dp19 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp20 dp19 dp20 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp21 dp20 dp21 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp22 dp21 dp22 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp23 dp22 dp23 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp24 dp23 dp24 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp25 dp24 dp25 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp26 dp25 dp26 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp27 dp26 dp27 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp28 dp27 dp28 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp29 dp28 dp29 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp30 dp29 dp30 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp31 dp30 dp31 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp32 dp31 dp32 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp33 dp32 dp33 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp34 dp33 dp34 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp35 dp34 dp35 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp36 dp35 dp36 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp37 dp36 dp37 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp38 dp37 dp38 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp39 dp38 dp39 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp40 dp39 dp40 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp41 dp40 dp41 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp42 dp41 dp42 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp43 dp42 dp43 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp44 dp43 dp44 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp45 dp44 dp45 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp46 dp45 dp46 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp47 dp46 dp47 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp48 dp47 dp48 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp49 dp48 dp49 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp50 dp49 dp50 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp51 dp50 dp51 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp52 dp51 dp52 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp53 dp52 dp53 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp54 dp53 dp54 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp55 dp54 dp55 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp56 dp55 dp56 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp57 dp56 dp57 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp58 dp57 dp58 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp59 dp58 dp59 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp60 dp59 dp60 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp61 dp60 dp61 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp62 dp61 dp62 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp63 dp62 dp63 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp64 dp63 dp64 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp65 dp64 dp65 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp66 dp65 dp66 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp67 dp66 dp67 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp68 dp67 dp68 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp69 dp68 dp69 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp70 dp69 dp70 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp71 dp70 dp71 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp72 dp71 dp72 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp73 dp72 dp73 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp74 dp73 dp74 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp75 dp74 dp75 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp76 dp75 dp76 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp77 dp76 dp77 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp78 dp77 dp78 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp79 dp78 dp79 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp80 dp79 dp80 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp81 dp80 dp81 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp82 dp81 dp82 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp83 dp82 dp83 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp84 dp83 dp84 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp85 dp84 dp85 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp86 dp85 dp86 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp87 dp86 dp87 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp88 dp87 dp88 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp89 dp88 dp89 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp90 dp89 dp90 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp91 dp90 dp91 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdp92 dp91 dp92 sky130_fd_pr__res_generic_po W=4 L=0.75
+* links: 2/0.15 each side, 1 to 2 kohm over the taps' range. A tap carries about 0.1 pF,
+* so even 3 kohm settles within 0.3 ns, and the links carry no current at rest.
+XMlpn4 P4 SPEED dp4 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpp4 P4 speedb dp4 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpn8 P8 SPEED dp8 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpp8 P8 speedb dp8 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpn12 P12 SPEED dp12 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpp12 P12 speedb dp12 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpn16 P16 SPEED dp16 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpp16 P16 speedb dp16 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpn20 P20 SPEED dp20 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpp20 P20 speedb dp20 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpn24 P24 SPEED dp24 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpp24 P24 speedb dp24 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpn28 P28 SPEED dp28 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpp28 P28 speedb dp28 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpn32 P32 SPEED dp32 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpp32 P32 speedb dp32 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpn36 P36 SPEED dp36 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpp36 P36 speedb dp36 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpn40 P40 SPEED dp40 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpp40 P40 speedb dp40 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpn44 P44 SPEED dp44 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpp44 P44 speedb dp44 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpn48 P48 SPEED dp48 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpp48 P48 speedb dp48 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpn52 P52 SPEED dp52 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpp52 P52 speedb dp52 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpn56 P56 SPEED dp56 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpp56 P56 speedb dp56 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpn60 P60 SPEED dp60 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpp60 P60 speedb dp60 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpn64 P64 SPEED dp64 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpp64 P64 speedb dp64 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpn68 P68 SPEED dp68 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpp68 P68 speedb dp68 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpn72 P72 SPEED dp72 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpp72 P72 speedb dp72 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpn76 P76 SPEED dp76 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpp76 P76 speedb dp76 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpn80 P80 SPEED dp80 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpp80 P80 speedb dp80 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpn84 P84 SPEED dp84 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpp84 P84 speedb dp84 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpn88 P88 SPEED dp88 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpp88 P88 speedb dp88 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpn92 P92 SPEED dp92 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpp92 P92 speedb dp92 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 24 NS units, as the loaded string; the cascode gate is grounded in slow mode
+XMcasdp dp92 ncd sinkdp VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=24 m=24
+XMsinkdp sinkdp NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=24 m=24
+
+* ON drive string, fast mode only
+XRdn1 N0 dn1 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn2 dn1 dn2 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn3 dn2 dn3 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn4 dn3 dn4 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn5 dn4 dn5 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn6 dn5 dn6 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn7 dn6 dn7 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn8 dn7 dn8 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn9 dn8 dn9 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn10 dn9 dn10 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn11 dn10 dn11 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn12 dn11 dn12 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn13 dn12 dn13 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn14 dn13 dn14 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn15 dn14 dn15 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn16 dn15 dn16 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn17 dn16 dn17 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn18 dn17 dn18 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn19 dn18 dn19 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn20 dn19 dn20 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn21 dn20 dn21 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn22 dn21 dn22 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn23 dn22 dn23 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn24 dn23 dn24 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn25 dn24 dn25 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn26 dn25 dn26 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn27 dn26 dn27 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn28 dn27 dn28 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn29 dn28 dn29 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn30 dn29 dn30 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn31 dn30 dn31 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn32 dn31 dn32 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn33 dn32 dn33 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn34 dn33 dn34 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn35 dn34 dn35 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn36 dn35 dn36 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn37 dn36 dn37 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn38 dn37 dn38 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn39 dn38 dn39 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn40 dn39 dn40 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn41 dn40 dn41 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn42 dn41 dn42 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn43 dn42 dn43 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn44 dn43 dn44 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn45 dn44 dn45 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn46 dn45 dn46 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn47 dn46 dn47 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn48 dn47 dn48 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn49 dn48 dn49 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn50 dn49 dn50 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn51 dn50 dn51 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn52 dn51 dn52 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn53 dn52 dn53 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn54 dn53 dn54 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn55 dn54 dn55 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn56 dn55 dn56 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn57 dn56 dn57 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn58 dn57 dn58 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn59 dn58 dn59 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn60 dn59 dn60 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn61 dn60 dn61 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn62 dn61 dn62 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn63 dn62 dn63 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn64 dn63 dn64 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn65 dn64 dn65 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn66 dn65 dn66 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn67 dn66 dn67 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn68 dn67 dn68 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn69 dn68 dn69 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn70 dn69 dn70 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn71 dn70 dn71 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn72 dn71 dn72 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn73 dn72 dn73 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn74 dn73 dn74 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn75 dn74 dn75 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn76 dn75 dn76 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn77 dn76 dn77 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn78 dn77 dn78 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn79 dn78 dn79 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn80 dn79 dn80 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn81 dn80 dn81 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn82 dn81 dn82 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn83 dn82 dn83 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn84 dn83 dn84 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn85 dn84 dn85 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn86 dn85 dn86 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn87 dn86 dn87 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn88 dn87 dn88 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn89 dn88 dn89 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn90 dn89 dn90 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn91 dn90 dn91 sky130_fd_pr__res_generic_po W=4 L=0.75
+XRdn92 dn91 dn92 sky130_fd_pr__res_generic_po W=4 L=0.75
+XMlnn4 N4 SPEED dn4 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnp4 N4 speedb dn4 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnn8 N8 SPEED dn8 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnp8 N8 speedb dn8 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnn12 N12 SPEED dn12 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnp12 N12 speedb dn12 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnn16 N16 SPEED dn16 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnp16 N16 speedb dn16 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnn20 N20 SPEED dn20 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnp20 N20 speedb dn20 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnn24 N24 SPEED dn24 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnp24 N24 speedb dn24 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnn28 N28 SPEED dn28 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnp28 N28 speedb dn28 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnn32 N32 SPEED dn32 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnp32 N32 speedb dn32 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnn36 N36 SPEED dn36 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnp36 N36 speedb dn36 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnn40 N40 SPEED dn40 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnp40 N40 speedb dn40 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnn44 N44 SPEED dn44 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnp44 N44 speedb dn44 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnn48 N48 SPEED dn48 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnp48 N48 speedb dn48 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnn52 N52 SPEED dn52 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnp52 N52 speedb dn52 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnn56 N56 SPEED dn56 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnp56 N56 speedb dn56 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnn60 N60 SPEED dn60 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnp60 N60 speedb dn60 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnn64 N64 SPEED dn64 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnp64 N64 speedb dn64 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnn68 N68 SPEED dn68 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnp68 N68 speedb dn68 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnn72 N72 SPEED dn72 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnp72 N72 speedb dn72 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnn76 N76 SPEED dn76 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnp76 N76 speedb dn76 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnn80 N80 SPEED dn80 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnp80 N80 speedb dn80 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnn84 N84 SPEED dn84 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnp84 N84 speedb dn84 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnn88 N88 SPEED dn88 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnp88 N88 speedb dn88 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnn92 N92 SPEED dn92 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnp92 N92 speedb dn92 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 24 NS units
+XMcasdn dn92 ncd sinkdn VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=24 m=24
+XMsinkdn sinkdn NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=24 m=24
+
+* drive strings' cascode gate
+XMncs NC SPEED ncd VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMncr ncd speedb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * wire loads, larger on the taps that reach the folders and comparators
 cwp1 sp1 VSS 2f
 cwp2 sp2 VSS 2f
@@ -389,4 +691,189 @@ cwn89 sn89 VSS 2f
 cwn90 sn90 VSS 2f
 cwn91 sn91 VSS 2f
 cwn92 N92 VSS 10f
+* drive strings, wire only
+cwdp1 dp1 VSS 1f
+cwdp2 dp2 VSS 1f
+cwdp3 dp3 VSS 1f
+cwdp4 dp4 VSS 1f
+cwdp5 dp5 VSS 1f
+cwdp6 dp6 VSS 1f
+cwdp7 dp7 VSS 1f
+cwdp8 dp8 VSS 1f
+cwdp9 dp9 VSS 1f
+cwdp10 dp10 VSS 1f
+cwdp11 dp11 VSS 1f
+cwdp12 dp12 VSS 1f
+cwdp13 dp13 VSS 1f
+cwdp14 dp14 VSS 1f
+cwdp15 dp15 VSS 1f
+cwdp16 dp16 VSS 1f
+cwdp17 dp17 VSS 1f
+cwdp18 dp18 VSS 1f
+cwdp19 dp19 VSS 1f
+cwdp20 dp20 VSS 1f
+cwdp21 dp21 VSS 1f
+cwdp22 dp22 VSS 1f
+cwdp23 dp23 VSS 1f
+cwdp24 dp24 VSS 1f
+cwdp25 dp25 VSS 1f
+cwdp26 dp26 VSS 1f
+cwdp27 dp27 VSS 1f
+cwdp28 dp28 VSS 1f
+cwdp29 dp29 VSS 1f
+cwdp30 dp30 VSS 1f
+cwdp31 dp31 VSS 1f
+cwdp32 dp32 VSS 1f
+cwdp33 dp33 VSS 1f
+cwdp34 dp34 VSS 1f
+cwdp35 dp35 VSS 1f
+cwdp36 dp36 VSS 1f
+cwdp37 dp37 VSS 1f
+cwdp38 dp38 VSS 1f
+cwdp39 dp39 VSS 1f
+cwdp40 dp40 VSS 1f
+cwdp41 dp41 VSS 1f
+cwdp42 dp42 VSS 1f
+cwdp43 dp43 VSS 1f
+cwdp44 dp44 VSS 1f
+cwdp45 dp45 VSS 1f
+cwdp46 dp46 VSS 1f
+cwdp47 dp47 VSS 1f
+cwdp48 dp48 VSS 1f
+cwdp49 dp49 VSS 1f
+cwdp50 dp50 VSS 1f
+cwdp51 dp51 VSS 1f
+cwdp52 dp52 VSS 1f
+cwdp53 dp53 VSS 1f
+cwdp54 dp54 VSS 1f
+cwdp55 dp55 VSS 1f
+cwdp56 dp56 VSS 1f
+cwdp57 dp57 VSS 1f
+cwdp58 dp58 VSS 1f
+cwdp59 dp59 VSS 1f
+cwdp60 dp60 VSS 1f
+cwdp61 dp61 VSS 1f
+cwdp62 dp62 VSS 1f
+cwdp63 dp63 VSS 1f
+cwdp64 dp64 VSS 1f
+cwdp65 dp65 VSS 1f
+cwdp66 dp66 VSS 1f
+cwdp67 dp67 VSS 1f
+cwdp68 dp68 VSS 1f
+cwdp69 dp69 VSS 1f
+cwdp70 dp70 VSS 1f
+cwdp71 dp71 VSS 1f
+cwdp72 dp72 VSS 1f
+cwdp73 dp73 VSS 1f
+cwdp74 dp74 VSS 1f
+cwdp75 dp75 VSS 1f
+cwdp76 dp76 VSS 1f
+cwdp77 dp77 VSS 1f
+cwdp78 dp78 VSS 1f
+cwdp79 dp79 VSS 1f
+cwdp80 dp80 VSS 1f
+cwdp81 dp81 VSS 1f
+cwdp82 dp82 VSS 1f
+cwdp83 dp83 VSS 1f
+cwdp84 dp84 VSS 1f
+cwdp85 dp85 VSS 1f
+cwdp86 dp86 VSS 1f
+cwdp87 dp87 VSS 1f
+cwdp88 dp88 VSS 1f
+cwdp89 dp89 VSS 1f
+cwdp90 dp90 VSS 1f
+cwdp91 dp91 VSS 1f
+cwdp92 dp92 VSS 1f
+cwdn1 dn1 VSS 1f
+cwdn2 dn2 VSS 1f
+cwdn3 dn3 VSS 1f
+cwdn4 dn4 VSS 1f
+cwdn5 dn5 VSS 1f
+cwdn6 dn6 VSS 1f
+cwdn7 dn7 VSS 1f
+cwdn8 dn8 VSS 1f
+cwdn9 dn9 VSS 1f
+cwdn10 dn10 VSS 1f
+cwdn11 dn11 VSS 1f
+cwdn12 dn12 VSS 1f
+cwdn13 dn13 VSS 1f
+cwdn14 dn14 VSS 1f
+cwdn15 dn15 VSS 1f
+cwdn16 dn16 VSS 1f
+cwdn17 dn17 VSS 1f
+cwdn18 dn18 VSS 1f
+cwdn19 dn19 VSS 1f
+cwdn20 dn20 VSS 1f
+cwdn21 dn21 VSS 1f
+cwdn22 dn22 VSS 1f
+cwdn23 dn23 VSS 1f
+cwdn24 dn24 VSS 1f
+cwdn25 dn25 VSS 1f
+cwdn26 dn26 VSS 1f
+cwdn27 dn27 VSS 1f
+cwdn28 dn28 VSS 1f
+cwdn29 dn29 VSS 1f
+cwdn30 dn30 VSS 1f
+cwdn31 dn31 VSS 1f
+cwdn32 dn32 VSS 1f
+cwdn33 dn33 VSS 1f
+cwdn34 dn34 VSS 1f
+cwdn35 dn35 VSS 1f
+cwdn36 dn36 VSS 1f
+cwdn37 dn37 VSS 1f
+cwdn38 dn38 VSS 1f
+cwdn39 dn39 VSS 1f
+cwdn40 dn40 VSS 1f
+cwdn41 dn41 VSS 1f
+cwdn42 dn42 VSS 1f
+cwdn43 dn43 VSS 1f
+cwdn44 dn44 VSS 1f
+cwdn45 dn45 VSS 1f
+cwdn46 dn46 VSS 1f
+cwdn47 dn47 VSS 1f
+cwdn48 dn48 VSS 1f
+cwdn49 dn49 VSS 1f
+cwdn50 dn50 VSS 1f
+cwdn51 dn51 VSS 1f
+cwdn52 dn52 VSS 1f
+cwdn53 dn53 VSS 1f
+cwdn54 dn54 VSS 1f
+cwdn55 dn55 VSS 1f
+cwdn56 dn56 VSS 1f
+cwdn57 dn57 VSS 1f
+cwdn58 dn58 VSS 1f
+cwdn59 dn59 VSS 1f
+cwdn60 dn60 VSS 1f
+cwdn61 dn61 VSS 1f
+cwdn62 dn62 VSS 1f
+cwdn63 dn63 VSS 1f
+cwdn64 dn64 VSS 1f
+cwdn65 dn65 VSS 1f
+cwdn66 dn66 VSS 1f
+cwdn67 dn67 VSS 1f
+cwdn68 dn68 VSS 1f
+cwdn69 dn69 VSS 1f
+cwdn70 dn70 VSS 1f
+cwdn71 dn71 VSS 1f
+cwdn72 dn72 VSS 1f
+cwdn73 dn73 VSS 1f
+cwdn74 dn74 VSS 1f
+cwdn75 dn75 VSS 1f
+cwdn76 dn76 VSS 1f
+cwdn77 dn77 VSS 1f
+cwdn78 dn78 VSS 1f
+cwdn79 dn79 VSS 1f
+cwdn80 dn80 VSS 1f
+cwdn81 dn81 VSS 1f
+cwdn82 dn82 VSS 1f
+cwdn83 dn83 VSS 1f
+cwdn84 dn84 VSS 1f
+cwdn85 dn85 VSS 1f
+cwdn86 dn86 VSS 1f
+cwdn87 dn87 VSS 1f
+cwdn88 dn88 VSS 1f
+cwdn89 dn89 VSS 1f
+cwdn90 dn90 VSS 1f
+cwdn91 dn91 VSS 1f
+cwdn92 dn92 VSS 1f
 .ends shift

@@ -36,11 +36,11 @@ R7        serious   Fifth pairs of folders 1 and 2 crossing 8 to 12 LSB  Every f
                                                                          range.
 R8        serious   Reach counted from code 1000 is only seven steps     trim_range measures from Vmid = (V7 + V8)/2.          ``trim`` bench.
                     up.
-R9        serious   At ss_cold the chain needs 0.84 ns of time constant  Strings carry the followers' whole 450 uA. The hold   ``levels`` bench at the fine strobe, the
-                    against 0.55 ns in a 2.9 ns hold.                    is now 4.7 ns at tt and the fine strobe comes 4.1 ns  ``clkgen`` bench (hold_time) and the stair rows.
-                                                                         after the track ends, and the folder outputs are      The end crossings still miss by about 0.75 LSB
-                                                                         shorted during track. The strings are still too slow  at tt (listed).
-                                                                         (doc/notes, strings and folders settling).
+R9        serious   At ss_cold the chain needs 0.84 ns of time constant  Strings carry the followers' whole current, with an   ``levels`` bench at the fine strobe (crossings
+                    against 0.55 ns in a 2.9 ns hold.                    unloaded drive string beside each in fast mode. The   within 0.35 mV at tt), the ``clkgen`` bench
+                                                                         hold is 4.24 ns at tt, the fine strobe comes 3.75 ns  (hold_time) and the stair rows. The folder
+                                                                         into it, and the folder outputs are shorted during    outputs still lag about 0.65 LSB at the strobe
+                                                                         track (doc/notes, strings and folders settling).      (step run, listed under convert_typical).
 R10       serious   Twelve staircase transients need about 3.5           One stair run calibrates once and runs both           A stair run took over an hour of CPU, so it
                     CPU-hours.                                           staircases.                                           runs as ``make stair`` and not yet in CI
                                                                                                                                (doc/runs.rst).

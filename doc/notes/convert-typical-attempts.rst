@@ -15,17 +15,26 @@ Outer dummies, cascoded string sinks, split centring       66
 current, balanced DEC leg
 Folder outputs shorted during track, fine strobe and hold  13 to 18 with
 end 0.6 to 0.9 ns later, range comparators, 8/4 tail units 20/0.35 pairs
-Same with 40/0.35 pairs and 600 uA strings (the design as  55
-landed)
+Same with 40/0.35 pairs and 600 uA strings                 55
+Drive strings beside the loaded strings in fast mode       32
+Same, loop resistor set to the measured hold gain ratio    40
+(the design as landed)
 ========================================================== ====================
 
-With 20/0.35 pairs the wrong samples sit at the ends of the range. With the
-40/0.35 pairs that landed, codes away from the middle read up to 3 toward
-mid-scale, because the larger pair gates slow the strings further. The 20/0.35
+With 20/0.35 pairs the wrong samples sat at the ends of the range. The 20/0.35
 pairs were not kept because they halve the folder gain (doc/notes, strings and
-folders settling). Two causes are measured and open, each with its own note: the
-strings settle too slowly for the outer crossings (about 9 mV at the fine strobe
-at boundaries 2 and 62 in the levels bench), and the end interpolations take a
-quarter of their position from outer dummies that have a neighbour on one side
-only. The last figure is from the convert bench in a rehearsal of the CI run on a
-fresh clone of this landing.
+folders settling).
+
+The last two rows are runs of the convert bench at tt while working
+(``signoff sim signoff/adc.toml convert --corner tt``). With the drive strings
+every wrong sample is one code off. In the last run the wrong levels between 6
+and 26 read one high, those between 33 and 61 one low, and level 1 reads 0. Setting the loop resistor right put
+the crossings on their taps at the strobe in the levels bench, but it also
+removed a static error that had pushed the end codes the other way, so the count
+rose to 40 while every wrong sample still reads toward mid-scale. What remains is
+the folder outputs' lag at the fine strobe, about 0.65 LSB at boundary 14 in a
+step run (doc/notes, strings and folders settling), and the end interpolations,
+which take a quarter of their position from outer dummies with a neighbour on one
+side only (boundaries 1 and 63 sit 0.37 LSB up and 0.25 LSB down in a DC run).
+Moving those two dummies two boundaries outward was tried in the DC run and
+bent the folds of both end folders by up to 0.5 LSB, so it was dropped.
