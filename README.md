@@ -26,45 +26,45 @@ and what covers each finding). Design failures met on the way are under `doc/not
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet). No figure comes
-from the model, which is not built yet. "CI" marks figures from `signoff run
+from the model, which is not built yet. Every figure comes from `signoff run
 signoff/adc.toml` in a rehearsal of CI (`.ci/run` on a fresh clone of this landing,
-2026-12-21); the other figures come from `signoff sim signoff/adc.toml BENCH
---corner CORNER` runs of the same cells on the same day.
+2026-12-21).
 
 | Row | Figure (tt / ss_cold / ff_hot) | Limit | Met | Run |
 |---|---|---|---|---|
-| convert_typical | 55 wrong samples of 68 (tt only) | 0 | no | convert bench, CI |
-| trim_range | 19.9 / 16.1 / 0 mV | ≥ 17 mV | at tt | trim bench, worse mode |
-| trim_step | 4.52 / 3.26 / 99 mV | ≤ 2.5 mV | no | trim bench, worse mode (99: crossings lost) |
-| fold_residual | 36.0 mV, worst of 30 samples at three corners | ≤ 3 mV | no | foldcal bench, CI |
-| power_fast | 8.15 mW (tt only) | ≤ 11 mW | yes | power bench, CI |
-| power_slow | 3.79 mW (tt only) | ≤ 4 mW | yes | power bench, CI |
-| bias_stability | 64.0 / 62.3 / 65.5 deg | ≥ 60 deg | yes | bias bench |
+| convert_typical | 40 wrong samples of 68 (tt only) | 0 | no | convert bench, CI |
+| trim_range | 19.3 / 15.8 / 32.1 mV | ≥ 17 mV | no | trim bench, worse mode, CI |
+| trim_step | 4.26 / 3.00 / 22.6 mV | ≤ 2.5 mV | no | trim bench, worse mode, CI |
+| fold_residual | 21.6 mV, worst of 30 samples at three corners | ≤ 3 mV | no | foldcal bench, CI |
+| power_fast | 10.20 mW (tt only) | ≤ 11 mW | yes | power bench, CI |
+| power_slow | 3.95 mW (tt only) | ≤ 4 mW | yes | power bench, CI |
+| bias_stability | 70.5 / 70.1 / 71.9 deg | ≥ 60 deg | yes | bias bench, CI |
 | cal_cycles and the staircase rows | not run in CI | | no | see doc/runs.rst |
 | model, logic and flow rows | not built | | no | |
 
-The trim figures at tt and ff_hot were taken with strings at 450 uA, before the
-strings moved to 600 uA; ss_cold was run again at 600 uA and read the same. Rows of
-the design review's own cases:
+Rows of the design review's own cases:
 
 | Row | Figure (tt / ss_cold / ff_hot) | Limit | Run |
 |---|---|---|---|
-| reset_wait (bias start-up) | 2526 / 2714 / 2389 ns | ≤ 2500 ns | bias bench |
-| speed_wait (bias after SPEED falls) | 821 / 831 / 879 ns | ≤ 1000 ns | bias bench |
-| mux_off_input (tap error, inputs at 0 V) | 0.007 mV at tt, 0.35 mV at the worst corner | ≤ 1 mV | levels bench, CI for the worst corner |
-| string_crossing (at the fine strobe) | 9.4 mV at tt, 10.1 mV at the worst corner | ≤ 3 mV | levels bench, CI for the worst corner |
-| hold_linearity | 1.5 / 2.7 / 5.4 mV | ≤ 3 mV | th bench (tt and ss_cold with 450 uA strings) |
-| hold_settling | 1.1 / 7.7 / 9.4 mV | ≤ 3 mV | th bench (tt and ss_cold with 450 uA strings) |
-| hold_time | 4.24 / 4.88 / 3.99 ns | 3.9 to 5.0 ns | clkgen bench |
-| track_time | 2.00 / 1.37 / 2.26 ns | ≥ 1.2 ns | clkgen bench |
+| reset_wait (bias start-up) | 1660 / 2902 / 1530 ns | ≤ 2500 ns | bias bench, CI |
+| speed_wait (bias after SPEED falls) | 564 / 577 / 589 ns | ≤ 1000 ns | bias bench, CI |
+| mux_off_input (tap error, inputs at 0 V) | 0.002 mV at tt, 0.34 mV at the worst corner | ≤ 1 mV | levels bench, CI |
+| string_crossing (at the fine strobe) | 0.34 / 0.72 / 6.83 mV | ≤ 3 mV | levels bench, CI |
+| hold_linearity | 0.42 / 1.22 / 2.22 mV | ≤ 3 mV | th bench, CI |
+| hold_settling | 1.55 / 1.69 / 2.70 mV | ≤ 3 mV | th bench, CI |
+| hold_time | 4.24 / 4.88 / 3.99 ns | 3.9 to 5.0 ns | clkgen bench, CI |
+| track_time | 2.00 / 1.37 / 2.26 ns | ≥ 1.2 ns | clkgen bench, CI |
 
-The convert bench reads codes up to 3 toward mid-scale away from the middle of the
-range: the strings and folders have not settled when the fine comparators strobe
-(doc/notes). The comparator bench of the earlier landing read an offset sigma of
-4.1 mV over 30 mismatch samples at tt, above the 2 to 3 mV planned. RST_N must
-stay low for 2.5 us after the supply is up and for 1 us after SPEED changes. The
-bias misses the first of those at tt and ss_cold, and meets the second at every
-corner in the bias bench.
+Every wrong sample of the convert bench reads one code toward mid-scale. The
+strings now cross on their taps when the fine comparators strobe, but the folder
+outputs still lag the taps by about 0.65 LSB then (doc/notes). In the CI rehearsal
+the th bench at tt found its operating point only through ngspice's transient
+fallback, which the sign-off notes; its figures agree with the levels bench (held
+gain 0.79 against 0.78). The comparator bench of the earlier landing read an
+offset sigma of 4.1 mV over 30 mismatch samples at tt, above the 2 to 3 mV
+planned. RST_N must stay low for 2.5 us after the supply is up and for 1 us after
+SPEED changes. The bias misses the first of those at ss_cold and meets the second
+at every corner in the bias bench.
 
 Rows that are not met, and parts that are not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints.
