@@ -205,16 +205,17 @@ XMcasn N92 NC sinkn VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 p
 XMsinkn sinkn NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=24 m=24
 
 * speed select
+* minimum inverter: SPEED is static, and speedb only holds the link PMOS gates and XMncr
 XMspn speedb SPEED VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMspp speedb SPEED VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OP drive string, fast mode only
 * A second string of the same segments and current hangs on the follower beside the
 * loaded one, with no load of its own, and drives every fourth tap of it through a switch.
-* The loaded string alone took about 3.5 ns to bring its far taps within 5 mV of a
-* 160 mV step, and the two together about 2 ns. The step stays the current times a
-* segment, so the taps do not move. In slow mode its sink is off and the switches open,
-* so it carries no current. Its top is joined to tap 0.
+* In a step run at tt the loaded string alone took about 3.5 ns to bring the end crossing
+* within 5 mV after a 160 mV step, and the two together about 2.5 ns. The step stays the
+* current times a segment, so the taps do not move. In slow mode its sink is off and the
+* switches open, so it carries no current. Its top is joined to tap 0.
 XRdp1 P0 dp1 sky130_fd_pr__res_generic_po W=4 L=0.75
 XRdp2 dp1 dp2 sky130_fd_pr__res_generic_po W=4 L=0.75
 XRdp3 dp2 dp3 sky130_fd_pr__res_generic_po W=4 L=0.75
@@ -307,8 +308,9 @@ XRdp89 dp88 dp89 sky130_fd_pr__res_generic_po W=4 L=0.75
 XRdp90 dp89 dp90 sky130_fd_pr__res_generic_po W=4 L=0.75
 XRdp91 dp90 dp91 sky130_fd_pr__res_generic_po W=4 L=0.75
 XRdp92 dp91 dp92 sky130_fd_pr__res_generic_po W=4 L=0.75
-* links: 2/0.15 each side, 1 to 2 kohm over the taps' range. A tap carries about 0.1 pF,
-* so even 3 kohm settles within 0.3 ns, and the links carry no current at rest.
+* links: 2/0.15 each side, an estimated 1 to 2 kohm over the taps' range. A tap carries
+* about 0.1 pF, so even 3 kohm is a 0.3 ns time constant, and the links carry no current
+* at rest. The step run gave the same settling with 100 ohm and with 3 kohm links.
 XMlpn4 P4 SPEED dp4 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlpp4 P4 speedb dp4 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlpn8 P8 SPEED dp8 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -503,6 +505,7 @@ XMcasdn dn92 ncd sinkdn VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.
 XMsinkdn sinkdn NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=24 m=24
 
 * drive strings' cascode gate
+* 1/0.15 switches: the line carries only gate charge, and SPEED is static
 XMncs NC SPEED ncd VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMncr ncd speedb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

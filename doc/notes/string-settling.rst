@@ -28,9 +28,9 @@ bench reads 0.03, 0.35, 0.03, 0.18 and 0.23 mV, and string_crossing is met at tt
 The settling itself was measured in a step run outside the benches: ideal
 follower gates stepped by 160 mV into the real followers, strings, bias cell,
 folders and comparators at tt. The loaded string alone took about 3.5 ns to
-bring its far taps within 5 mV. With twice the current on half the resistance it
-took about 2 ns, and an ideal 150 ohm source in place of the follower was no
-faster, so the strings' own RC sets the time, not the follower.
+bring the end crossing (boundary 2) within 5 mV. With twice the current on half
+the resistance it took about 2.1 ns, and an ideal 150 ohm source in place of the
+follower was no faster, so the strings' own RC sets the time, not the follower.
 
 Drive strings
 -------------
@@ -42,9 +42,10 @@ drives every fourth tap of the loaded string through a 2/0.15 transmission gate.
 In slow mode the gates open and the drive sink's cascode gate is grounded, so the
 drive strings carry nothing. The links carry no current at rest, so the step is
 the current times a segment in both modes. A drive tap has almost no load, and
-even 3 kohm links settle a 0.1 pF tap within 0.3 ns, so the step run with
-100, 300, 600 and 3000 ohm links gave the same 2 ns as the doubled string. The
-follower carries 1.2 mA in fast mode, and its output sits about 50 mV lower.
+even 3 kohm links give a 0.1 pF tap a 0.3 ns time constant. The step run with
+100, 300, 600 and 3000 ohm links took 2.3 to 2.5 ns, nearly as fast as the
+doubled string, and the cell as drawn took about 2.5 ns. The follower carries
+1.2 mA in fast mode, and its output sits about 50 mV lower.
 
 Two bias lines had to follow. NS now carries 96 sink gates (about 5 pF) inside
 the V/I loop, and with its one-unit diode the phase margin fell to 56 deg at tt,
