@@ -30,10 +30,10 @@ XMrp rep_d VREFP rep_p rep_p sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 
 XMrn rep_d VREFN rep_n rep_n sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2
 XRdrop0 VDD rdrop sky130_fd_pr__res_generic_po W=4 L=60
 XRdrop1 rdrop rep_d sky130_fd_pr__res_generic_po W=4 L=60
-XRloop0 rep_p rloop1 sky130_fd_pr__res_generic_po W=4 L=81.8
-XRloop1 rloop1 rloop2 sky130_fd_pr__res_generic_po W=4 L=81.8
-XRloop2 rloop2 rloop3 sky130_fd_pr__res_generic_po W=4 L=81.8
-XRloop3 rloop3 sense sky130_fd_pr__res_generic_po W=4 L=81.8
+XRloop0 rep_p rloop1 sky130_fd_pr__res_generic_po W=4 L=81.0
+XRloop1 rloop1 rloop2 sky130_fd_pr__res_generic_po W=4 L=81.0
+XRloop2 rloop2 rloop3 sky130_fd_pr__res_generic_po W=4 L=81.0
+XRloop3 rloop3 sense sky130_fd_pr__res_generic_po W=4 L=81.0
 XMcx sense NC sense_s VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
 XMsx sense_s NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
 XMcy rep_n NC rep_s VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
@@ -69,7 +69,9 @@ XRvb5 rvb5 rvb6 sky130_fd_pr__res_generic_po W=1 L=102.8
 XRvb6 rvb6 rvb7 sky130_fd_pr__res_generic_po W=1 L=102.8
 XRvb7 rvb7 rvb8 sky130_fd_pr__res_generic_po W=1 L=102.8
 XRvb8 rvb8 rvb9 sky130_fd_pr__res_generic_po W=1 L=102.8
-XRvb9 rvb9 VSS sky130_fd_pr__res_generic_po W=1 L=102.8
+XRvb9 rvb9 rvb10 sky130_fd_pr__res_generic_po W=1 L=102.8
+XRvb10 rvb10 rvb11 sky130_fd_pr__res_generic_po W=1 L=102.8
+XRvb11 rvb11 VSS sky130_fd_pr__res_generic_po W=1 L=102.8
 XMvbd vb_gate vb_gate vb_level vb_level sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMvbk vb_gate NS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMvbs VB pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2

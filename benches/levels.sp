@@ -74,9 +74,11 @@ Rsel15 sel15_src sel15 1k
 * sampling phases from the clock generator, 160 MS/s
 Vclk clk_src 0 PULSE(0 {vdd} 2n 60p 60p 3.065n 6.25n)
 Rclk clk_src clk 50
-Xclkgen clk trk trke stbf stbc VDD 0 clkgen
+Xclkgen clk trk trke stbf stbc eq VDD 0 clkgen
 * the fine comparators' strobe inputs
 Cstbf stbf 0 300f
+* the folders' equalizer gates
+Ceq eq 0 60f
 
 * front end
 Xladder vrefp vrefn tp15 tp14 tp13 tp12 tp11 tp10 tp9 tp8 tp7 tp6 tp5 tp4 tp3 tp2 tp1 tp0 VDD 0 ladder

@@ -42,11 +42,13 @@ XRdrop1 rdrop rep_d sky130_fd_pr__res_generic_po W=4 L=60
 * Each string carries six times the loop current and a tap step is 1/64 of the span, so the
 * loop resistor is 384 string segments (0.75 um each) over the ratio of the hold gain to
 * the replicas' gain. That ratio is 0.88 in the levels bench at tt. At 83.6 um a piece
-* (0.86) the step came out 2.2 % short and the end crossings sat 8 mV outward.
-XRloop0 rep_p rloop1 sky130_fd_pr__res_generic_po W=4 L=81.8
-XRloop1 rloop1 rloop2 sky130_fd_pr__res_generic_po W=4 L=81.8
-XRloop2 rloop2 rloop3 sky130_fd_pr__res_generic_po W=4 L=81.8
-XRloop3 rloop3 sense sky130_fd_pr__res_generic_po W=4 L=81.8
+* (0.86) the step came out 2.2 % short and the end crossings sat 8 mV outward. With the
+* th's pedestal compensation and VB raised, 81.8 um left the end crossings 3.4 mV off at
+* tt; at 81.0 um they are within 0.9 mV.
+XRloop0 rep_p rloop1 sky130_fd_pr__res_generic_po W=4 L=81.0
+XRloop1 rloop1 rloop2 sky130_fd_pr__res_generic_po W=4 L=81.0
+XRloop2 rloop2 rloop3 sky130_fd_pr__res_generic_po W=4 L=81.0
+XRloop3 rloop3 sense sky130_fd_pr__res_generic_po W=4 L=81.0
 
 * loop sinks, 4 NS units each, cascoded like the string sinks so that both see the same drain
 XMcx sense NC sense_s VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
@@ -111,9 +113,12 @@ XMnusw NU speedb nu_slow VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=
 
 * VB: a level of loop current on the loop poly, buffered by a PMOS follower
 * The level is the source of a diode-connected copy of the output follower, so the two
-* source-gate voltages cancel and VB stays near 1.05 V at every corner. The hold-phase
-* charge of the th switches lifts the follower gates about 0.15 V above VB, and every
-* track returns that charge to VB. A PMOS follower sinks it at low impedance.
+* source-gate voltages cancel and VB follows the level at every corner. Twelve segments
+* put VB near 1.14 V at tt (levels bench). The th's plate capacitors cancel most of the
+* charge that its switches put on the follower gates at the start of the hold, so VB is
+* 0.16 V higher than with ten segments to keep the gates' hold level. What charge is left
+* returns to VB each track: the PMOS follower sinks it at low impedance, and the 10 uA
+* source supplies it when it is negative.
 * six 2/1 units: 30 uA, of which 10 uA go to the diode
 XMvbl vb_level pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6
 XRvb0 vb_level rvb1 sky130_fd_pr__res_generic_po W=1 L=102.8
@@ -125,7 +130,9 @@ XRvb5 rvb5 rvb6 sky130_fd_pr__res_generic_po W=1 L=102.8
 XRvb6 rvb6 rvb7 sky130_fd_pr__res_generic_po W=1 L=102.8
 XRvb7 rvb7 rvb8 sky130_fd_pr__res_generic_po W=1 L=102.8
 XRvb8 rvb8 rvb9 sky130_fd_pr__res_generic_po W=1 L=102.8
-XRvb9 rvb9 VSS sky130_fd_pr__res_generic_po W=1 L=102.8
+XRvb9 rvb9 rvb10 sky130_fd_pr__res_generic_po W=1 L=102.8
+XRvb10 rvb10 rvb11 sky130_fd_pr__res_generic_po W=1 L=102.8
+XRvb11 rvb11 VSS sky130_fd_pr__res_generic_po W=1 L=102.8
 * 10/0.5 LVT at 10 uA, in its own well like the output device
 XMvbd vb_gate vb_gate vb_level vb_level sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 2/1 on NS: 10 uA

@@ -1,6 +1,6 @@
 * Sampling and strobe phases from the bench clock
 
-.subckt clkgen CLK TRK TRKE STBF STBC VDD VSS
+.subckt clkgen CLK TRK TRKE STBF STBC EQ VDD VSS
 
 * input buffer
 * 1/0.15 and 0.5/0.15 first stage: light load on the clock pin
@@ -88,14 +88,48 @@ XC7N C7 C6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 p
 XC8P CKC C7 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XC8N CKC C7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* STBC = CK and CKC; it falls with CLK
-* 1/0.15 PMOS and 1/0.15 series NMOS: NAND, then the driver
-XA1P SA CK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XA2P SA CKC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XA1N SA CK SAN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XA2N SAN CKC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 3/0.15 and 1.5/0.15: three comparator tails
+* strobe-window chain: three more 0.5/0.5 and 0.42/0.5 stages after CKC
+* Q2 is CLK delayed by about 1.7 ns and Q3 its complement.
+XQ1P Q1 CKC VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XQ1N Q1 CKC VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XQ2P Q2 Q1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XQ2N Q2 Q1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XQ3P Q3 Q2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XQ3N Q3 Q2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* STBC = C6 or Q2: it rises with C6, about 1.4 ns after CLK, and falls with Q2, about 0.9 ns
+* after the fine strobe. The coarse comparators' reset kicks the taps they sit on, and an
+* earlier STBC, which fell with CLK, put that kick 0.7 ns before the fine strobe. Their
+* decision now comes 0.9 ns into the hold, so its kick is over before the folder outputs
+* are released.
+* 2/0.15 series PMOS and 0.5/0.15 NMOS: NOR, then the driver
+XA1P SA C6 SAN VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XA2P SAN Q2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XA1N SA C6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XA2N SA Q2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 3/0.15 and 1.5/0.15: five comparator tails
 XA3P STBC SA VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XA3N STBC SA VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=4.58 ps=4.58
+
+* folder output equalization: EQ is high through the track and about 1.9 ns into the hold
+* Every hold the strings swing from mid-scale. Released once they have come within a few
+* percent of their taps, the folder outputs rise from zero difference towards their final
+* values, and carry little of the folds that the input swept on its way.
+* QX = NAND(CK, Q3), low from CK rise until Q3 falls. It falls one stage after CK rises,
+* before HB rises, so EQ does not dip at the start of the hold.
+* 1/0.15 PMOS and 1/0.15 series NMOS
+XX1P QX CK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XX2P QX Q3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XX1N QX CK QXN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XX2N QXN Q3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* HB, high through the hold; 1/0.15 and 0.5/0.15, a light load on HN
+XH1P HB HN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XH1N HB HN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* EQ = NAND(HB, QX): high in the track or in the window
+* 2/0.15 PMOS and 2/0.15 series NMOS: four folders' equalizer gates, about 60 fF
+XY1P EQ HB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XY2P EQ QX VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XY1N EQ HB EQN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XY2N EQN QX VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends clkgen

@@ -7,7 +7,7 @@
 * references, bias and clocks
 Xladder VREFP VREFN TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0 VDD VSS ladder
 Xbias VREFP VREFN IBIAS SPEED NS NC NT NU NL VB VDD VSS bias
-Xclkgen CLK TRK TRKE STBF STBC VDD VSS clkgen
+Xclkgen CLK TRK TRKE STBF STBC EQ VDD VSS clkgen
 
 * input path; the negative tap of crossing n is TP[15-n]
 Xmux INP INN TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0 TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 CAL SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 MP MN VDD VSS mux
@@ -19,13 +19,13 @@ Xshift OP ON P0 P4 P8 P12 P16 P20 P24 P28 P32 P36 P40 P44 P48 P52 P56 P60 P64 P6
 * on taps P(k + 14) and N(78 - k); pairs 4 and 5 are the outer dummies one spacing
 * beyond, and pair 6 the centring pair on the strings' top taps
 Xfold0 P0 P80 P0 P64 P48 P32 P16 N0 N12 N92 N28 N44 N60 N76 FP0 FN0
-+ TRIM51 TRIM50 TRIM49 TRIM48 TRIM35 TRIM34 TRIM33 TRIM32 TRIM19 TRIM18 TRIM17 TRIM16 TRIM3 TRIM2 TRIM1 TRIM0 DEC SPEED TRK NT NU NL VDD VSS fold
++ TRIM51 TRIM50 TRIM49 TRIM48 TRIM35 TRIM34 TRIM33 TRIM32 TRIM19 TRIM18 TRIM17 TRIM16 TRIM3 TRIM2 TRIM1 TRIM0 DEC SPEED EQ NT NU NL VDD VSS fold
 Xfold1 P0 P84 P4 P68 P52 P36 P20 N0 N8 N88 N24 N40 N56 N72 FP1 FN1
-+ TRIM55 TRIM54 TRIM53 TRIM52 TRIM39 TRIM38 TRIM37 TRIM36 TRIM23 TRIM22 TRIM21 TRIM20 TRIM7 TRIM6 TRIM5 TRIM4 DEC SPEED TRK NT NU NL VDD VSS fold
++ TRIM55 TRIM54 TRIM53 TRIM52 TRIM39 TRIM38 TRIM37 TRIM36 TRIM23 TRIM22 TRIM21 TRIM20 TRIM7 TRIM6 TRIM5 TRIM4 DEC SPEED EQ NT NU NL VDD VSS fold
 Xfold2 P0 P88 P8 P72 P56 P40 P24 N0 N4 N84 N20 N36 N52 N68 FP2 FN2
-+ TRIM59 TRIM58 TRIM57 TRIM56 TRIM43 TRIM42 TRIM41 TRIM40 TRIM27 TRIM26 TRIM25 TRIM24 TRIM11 TRIM10 TRIM9 TRIM8 DEC SPEED TRK NT NU NL VDD VSS fold
++ TRIM59 TRIM58 TRIM57 TRIM56 TRIM43 TRIM42 TRIM41 TRIM40 TRIM27 TRIM26 TRIM25 TRIM24 TRIM11 TRIM10 TRIM9 TRIM8 DEC SPEED EQ NT NU NL VDD VSS fold
 Xfold3 P0 P92 P12 P76 P60 P44 P28 N0 N0 N80 N16 N32 N48 N64 FP3 FN3
-+ TRIM63 TRIM62 TRIM61 TRIM60 TRIM47 TRIM46 TRIM45 TRIM44 TRIM31 TRIM30 TRIM29 TRIM28 TRIM15 TRIM14 TRIM13 TRIM12 DEC SPEED TRK NT NU NL VDD VSS fold
++ TRIM63 TRIM62 TRIM61 TRIM60 TRIM47 TRIM46 TRIM45 TRIM44 TRIM31 TRIM30 TRIM29 TRIM28 TRIM15 TRIM14 TRIM13 TRIM12 DEC SPEED EQ NT NU NL VDD VSS fold
 
 * interpolation and fine comparators
 Xinterp FN3 FP3 FN2 FP2 FN1 FP1 FN0 FP0

@@ -48,6 +48,20 @@ XMvbn gate_n trkeb VB VB sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=4 ad=8.7 as=
 XMfp VDD gate_p OP OP sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=12 m=12
 XMfn VDD gate_n ON ON sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=12 m=12
 
+* pedestal compensation
+* When TRKE falls, the VB switches put about 40 fC on each follower gate, which lifted both
+* gates about 0.2 V into every hold, and the strings, pair tails and sinks had to follow
+* that step within the hold. Two small capacitors take a matching charge off the shorted
+* plates when trkd falls, just after TRK, so the gates rise only a few tens of mV. The
+* plates are shorted in hold, so the charge moves only the common mode and the held
+* difference keeps its gain. VB is set higher by as much, so the hold level stays.
+* 2/0.15 and 1/0.15: trkd is TRK delayed by two stages
+XIdp trkd trkb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIdn trkd trkb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 3.5x3.5: about 27 fF, metal3 plate on trkd
+XCcp trkd plate_p sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 mf=1
+XCcn trkd plate_n sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 mf=1
+
 * wire loads
 cwplatep plate_p VSS 15f
 cwplaten plate_n VSS 15f
@@ -55,4 +69,5 @@ cwgatep gate_p VSS 5f
 cwgaten gate_n VSS 5f
 cwtrkb trkb VSS 20f
 cwtrkeb trkeb VSS 10f
+cwtrkd trkd VSS 10f
 .ends th

@@ -31,11 +31,11 @@ shift   OP ON, taps P0 to P92 in steps of 4, P30 P46     two strings of 92 half-
 ladder  VREFP VREFN TP[15:0]                             TP[n] is tap 2 + 4n of 64, counted from VREFN
 fold    GP[6:0] GN[6:0] OUTP OUTN TRIM[15:0] DEC SPEED   trimmed pair j (0 to 3) has gates GP[j],
         EQ NT NU NL                                      GN[j] and the code TRIM[4j+3:4j]; EQ high
-                                                         shorts OUTP to OUTN
+                                                         shorts OUTP to OUTN (clkgen's EQ in core)
 interp  F[7:0] Y[31:0]                                   F[2f] = OUTP of folder f, F[2f+1] = OUTN
 comp    INP INN STB Q QB                                 Q high when INP > INN at the rising STB
 bias    VREFP VREFN IBIAS SPEED NS NC NT NU NL VB
-clkgen  CLK TRK TRKE STBF STBC
+clkgen  CLK TRK TRKE STBF STBC EQ
 ======= ================================================ =============================================
 
 Vectors are written out bit by bit in SPICE, highest bit first (``SEL15 ...
@@ -58,7 +58,7 @@ NC    cascode gate of the NS sinks      about 1.05 V            V/I loop (refere
 NT    nfet_01v8, W = 8 um, L = 4 um     5 uA        1.25 uA     IBIAS
 NU    nfet_01v8, W = 1 um, L = 4 um     1 uA        0.25 uA     V/I loop (reference span)
 NL    pfet_01v8, W = 2 um, L = 1 um     5 uA        1.25 uA     IBIAS
-VB    follower-side plate level         about 1.0 V             bias cell, low impedance
+VB    follower-side plate level         about 1.14 V            bias cell, low impedance
 ===== ================================= =========== =========== =========================
 
 SPEED high is fast mode (160 MS/s), SPEED low slow mode (40 MS/s). It is
@@ -121,16 +121,21 @@ Clock phases
 ------------
 
 The bench clock has a 50 % duty cycle. Hold starts at the rising edge of CLK
-and lasts until about 1.5 ns after its falling edge (4.7 ns of the 6.25 ns
-period at tt in fast mode). TRKE falls first, opening the follower-side
-switches, and TRK follows. The folder outputs are shorted while TRK is high, so
-every hold starts them from zero difference. STBC strobes the coarse and range
-comparators about 2.8 ns into the hold, and STBF the fine ones about 1.4 ns
-after the falling edge of CLK. One chain of long-channel inverters delays both
-STBF and the end of the hold, so the decision window between them (about
-0.5 ns) scales with the corner. Each strobe is high while its comparators
-evaluate and low while they reset. The SR latches hold the result across the
-reset, and the controller registers them at the next rising edge of CLK.
+and lasts until about 1.55 ns after its falling edge (4.26 ns of the 6.25 ns
+period at tt in fast mode, clkgen bench). TRKE falls first, opening the
+follower-side switches, and TRK follows about 0.42 ns after the rising edge.
+EQ shorts the folder outputs through the track and for about 1.9 ns into the
+hold, while the strings swing from mid-scale to the sample, and releases them
+about 1.86 ns before the fine strobe, so each output rises from zero difference
+towards its final value. STBC strobes the coarse and range comparators about
+0.95 ns into the hold and stays high until about 0.9 ns after the fine strobe,
+so their reset kick on the taps falls in the track. STBF strobes the fine
+comparators about 1.05 ns after the falling edge of CLK. One chain of
+long-channel inverters delays both STBF and the end of the hold, so the decision
+window between them (about 0.5 ns) scales with the corner. Each strobe is high
+while its comparators evaluate and low while they reset. The SR latches hold the
+result across the reset, and the controller registers them at the next rising
+edge of CLK. All times are from the clkgen bench at tt (schematic).
 
 The controller's COARSE[2:0] is the thermometer of boundaries 16, 32 and 48,
 COARSE[3] is high above boundary 66 and COARSE[4] above boundary -2. Inputs

@@ -38,9 +38,11 @@ R8        serious   Reach counted from code 1000 is only seven steps     trim_ra
                     up.
 R9        serious   At ss_cold the chain needs 0.84 ns of time constant  Strings carry the followers' whole current, with an   ``levels`` bench at the fine strobe (crossings
                     against 0.55 ns in a 2.9 ns hold.                    unloaded drive string beside each in fast mode. The   within 0.35 mV at tt), the ``clkgen`` bench
-                                                                         hold is 4.24 ns at tt, the fine strobe comes 3.75 ns  (hold_time) and the stair rows. The folder
-                                                                         into it, and the folder outputs are shorted during    outputs still lag about 0.65 LSB at the strobe
-                                                                         track (doc/notes, strings and folders settling).      (step run, listed under convert_typical).
+                                                                         hold is 4.26 ns at tt, the fine strobe comes 3.75 ns  (hold_time) and the stair rows. The folder
+                                                                         into it, and the folder outputs are shorted until     outputs reach about 60 % of their final values
+                                                                         about 1.9 ns into the hold (doc/notes, strings and    at the strobe, and shifts of up to 0.4 LSB
+                                                                         folders settling).                                    remain (short core runs, listed under
+                                                                                                                               convert_typical).
 R10       serious   Twelve staircase transients need about 3.5           One stair run calibrates once and runs both           A stair run took over an hour of CPU, so it
                     CPU-hours.                                           staircases.                                           runs as ``make stair`` and not yet in CI
                                                                                                                                (doc/runs.rst).

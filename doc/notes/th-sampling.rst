@@ -20,3 +20,9 @@ on average to VB. A native NMOS follower for VB could not sink it, and VB drifte
 up by 0.15 V. VB is now driven by a PMOS follower, and VB is set near 1.0 V so
 that the gates sit near 1.1 V in hold. An NMOS added across each VB switch made the
 net charge negative, which the PMOS follower cannot source, so it was removed.
+
+Later, two plate capacitors of about 27 fF, driven by a copy of TRK delayed by two
+inverters, took most of that charge back off the shorted plates, and VB was raised
+to 1.14 V at tt to keep the gates' hold level (doc/notes, strings and folders
+settling). The gates now sit about 70 mV below VB in hold in the levels bench, so
+VB's 10 uA source supplies the charge that each track draws.

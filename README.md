@@ -16,7 +16,7 @@ that runs in the transistor benches through ngspice's d_cosim with Icarus.
              ▲                                                   (92 segments)    ├─► 3 coarse comp ───────────────────────┤
  VREFP,VREFN ─► ladder ── 16 calibration taps ┘                                   └─► 2 range comp ────────────────────────┤
  IBIAS, SPEED ─► bias (V/I loop through replica followers) ─► string, tail and trim currents, VB       adc_ctrl: calibration,    ▼
- CLK ─► clkgen ─► TRK, TRKE, fine and coarse strobes                                                encoder, alignment ─► DOUT[5:0]
+ CLK ─► clkgen ─► TRK, TRKE, EQ, fine and coarse strobes                                            encoder, alignment ─► DOUT[5:0]
 ```
 
 The design is described in [doc/cells.rst](doc/cells.rst) (ports, bias lines, taps and
