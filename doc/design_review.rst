@@ -37,7 +37,7 @@ R7        serious   Fifth pairs of folders 1 and 2 crossing 8 to 12 LSB  Every f
 R8        serious   Reach counted from code 1000 is only seven steps     trim_range measures from Vmid = (V7 + V8)/2.          ``trim`` bench.
                     up.
 R9        serious   At ss_cold the chain needs 0.84 ns of time constant  Strings carry the followers' whole current, with an   ``levels`` bench at the fine strobe (crossings
-                    against 0.55 ns in a 2.9 ns hold.                    unloaded drive string beside each in fast mode. The   within 0.35 mV at tt), the ``clkgen`` bench
+                    against 0.55 ns in a 2.9 ns hold.                    unloaded drive string beside each in fast mode. The   within 0.82 mV at tt), the ``clkgen`` bench
                                                                          hold is 4.26 ns at tt, the fine strobe comes 3.75 ns  (hold_time) and the stair rows. The folder
                                                                          into it, and the folder outputs are shorted until     outputs reach about 60 % of their final values
                                                                          about 1.9 ns into the hold (doc/notes, strings and    at the strobe, and shifts of up to 0.4 LSB

@@ -25,7 +25,7 @@ strobe, no cascodes
 The same releases with cascodes                            20 to 30
 Release at 1.9 ns, coarse comparators decide 0.95 ns into  7
 the hold and reset in the track
-Pedestal compensation on the th plates, VB raised, loop    4
+Pedestal compensation on the th plates, VB raised, loop    4 (also 4 in CI)
 resistor 4 x 81.0 um (the design as landed)
 ========================================================== ====================
 
@@ -50,7 +50,8 @@ bent the folds of both end folders by up to 0.5 LSB, so it was dropped.
 
 The late release of the folder outputs, the runs behind it and what is left are in
 doc/notes, strings and folders settling. In the design as landed the wrong levels
-in that run are 1, 5, 40 and 62, each one code away from mid-scale. The static errors of a DC run (boundaries 1 and 63 at +0.37
+in that run are 1, 5, 40 and 62, and in the CI rehearsal 1, 5, 60 and 62, each one
+code away from mid-scale. The static errors of a DC run (boundaries 1 and 63 at +0.37
 and -0.25 LSB, boundaries 33 to 61 at +0.06 to +0.24 LSB) add to the shifts that
 remain in the hold at the ends and in the upper half. Moving folder 3's lower and folder
 0's upper dummy one segment outward was tried again in a DC run: boundaries 1 and

@@ -125,4 +125,7 @@ were not kept.
 In the levels bench VB reads 1.14 V and the gates sit about 70 mV below it in
 hold, so some charge now flows out of VB at every track; its PMOS follower cannot
 source it, and its 10 uA source does. The compensation has not been studied at
-the corners beyond the th, levels and bias benches of the CI run.
+the corners beyond the th, levels and bias benches of the CI run. There the end
+crossings sat 3.74 mV off at ss_cold (0.72 mV before), so string_crossing is now
+missed at ss_cold as well as at ff_hot (11.1 mV): the loop's fixed ratio of hold
+gain to replica gain no longer holds there.

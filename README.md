@@ -32,13 +32,13 @@ signoff/adc.toml` in a rehearsal of CI (`.ci/run` on a fresh clone of this landi
 
 | Row | Figure (tt / ss_cold / ff_hot) | Limit | Met | Run |
 |---|---|---|---|---|
-| convert_typical | 40 wrong samples of 68 (tt only) | 0 | no | convert bench, CI |
-| trim_range | 19.3 / 15.8 / 32.1 mV | ≥ 17 mV | no | trim bench, worse mode, CI |
-| trim_step | 4.26 / 3.00 / 22.6 mV | ≤ 2.5 mV | no | trim bench, worse mode, CI |
-| fold_residual | 21.6 mV, worst of 30 samples at three corners | ≤ 3 mV | no | foldcal bench, CI |
-| power_fast | 10.20 mW (tt only) | ≤ 11 mW | yes | power bench, CI |
-| power_slow | 3.95 mW (tt only) | ≤ 4 mW | yes | power bench, CI |
-| bias_stability | 70.5 / 70.1 / 71.9 deg | ≥ 60 deg | yes | bias bench, CI |
+| convert_typical | 4 wrong samples of 68 (tt only) | 0 | no | convert bench, CI |
+| trim_range | 19.0 / 15.7 / 31.3 mV | ≥ 17 mV | no | trim bench, worse mode, CI |
+| trim_step | 4.15 / 2.95 / 15.2 mV | ≤ 2.5 mV | no | trim bench, worse mode, CI |
+| fold_residual | 21.7 mV, worst of 30 samples at three corners | ≤ 3 mV | no | foldcal bench, CI |
+| power_fast | 10.19 mW (tt only) | ≤ 11 mW | yes | power bench, CI |
+| power_slow | 3.99 mW (tt only) | ≤ 4 mW | yes | power bench, CI |
+| bias_stability | 70.6 / 70.1 / 73.0 deg | ≥ 60 deg | yes | bias bench, CI |
 | cal_cycles and the staircase rows | not run in CI | | no | see doc/runs.rst |
 | model, logic and flow rows | not built | | no | |
 
@@ -46,21 +46,23 @@ Rows of the design review's own cases:
 
 | Row | Figure (tt / ss_cold / ff_hot) | Limit | Run |
 |---|---|---|---|
-| reset_wait (bias start-up) | 1660 / 2902 / 1530 ns | ≤ 2500 ns | bias bench, CI |
+| reset_wait (bias start-up) | 1654 / 2900 / 1522 ns | ≤ 2500 ns | bias bench, CI |
 | speed_wait (bias after SPEED falls) | 564 / 577 / 589 ns | ≤ 1000 ns | bias bench, CI |
-| mux_off_input (tap error, inputs at 0 V) | 0.002 mV at tt, 0.34 mV at the worst corner | ≤ 1 mV | levels bench, CI |
-| string_crossing (at the fine strobe) | 0.34 / 0.72 / 6.83 mV | ≤ 3 mV | levels bench, CI |
-| hold_linearity | 0.42 / 1.22 / 2.22 mV | ≤ 3 mV | th bench, CI |
-| hold_settling | 1.55 / 1.69 / 2.70 mV | ≤ 3 mV | th bench, CI |
-| hold_time | 4.24 / 4.88 / 3.99 ns | 3.9 to 5.0 ns | clkgen bench, CI |
-| track_time | 2.00 / 1.37 / 2.26 ns | ≥ 1.2 ns | clkgen bench, CI |
+| mux_off_input (tap error, inputs at 0 V) | 0.001 mV at tt, 0.35 mV at the worst corner | ≤ 1 mV | levels bench, CI |
+| string_crossing (at the fine strobe) | 0.82 / 3.74 / 11.1 mV | ≤ 3 mV | levels bench, CI |
+| hold_linearity | 0.83 / 1.19 / 2.00 mV | ≤ 3 mV | th bench, CI |
+| hold_settling | 0.81 / 1.70 / 2.52 mV | ≤ 3 mV | th bench, CI |
+| hold_time | 4.26 / 4.91 / 3.95 ns | 3.9 to 5.0 ns | clkgen bench, CI |
+| track_time | 1.99 / 1.34 / 2.30 ns | ≥ 1.2 ns | clkgen bench, CI |
 
-Every wrong sample of the convert bench reads one code toward mid-scale. The
-strings now cross on their taps when the fine comparators strobe, but the folder
-outputs still lag the taps by about 0.65 LSB then (doc/notes). In the CI rehearsal
-the th bench at tt found its operating point only through ngspice's transient
-fallback, which the sign-off notes; its figures agree with the levels bench (held
-gain 0.79 against 0.78). The comparator bench of the earlier landing read an
+The four wrong samples of the convert bench (levels 1, 5, 60 and 62) each read one
+code away from mid-scale. The folder outputs are now released about 1.9 ns into
+the hold and reach about 60 % of their final values at the fine strobe, and the
+end interpolations lean on outer dummies with a neighbour on one side (doc/notes).
+The th's pedestal compensation and the higher VB moved the hold-to-replica gain
+ratio at ss_cold, where string_crossing is now missed as well (0.72 mV in the
+earlier landing). In the CI rehearsal the th bench found its operating point
+through ngspice's source stepping at every corner. The comparator bench of the earlier landing read an
 offset sigma of 4.1 mV over 30 mismatch samples at tt, above the 2 to 3 mV
 planned. RST_N must stay low for 2.5 us after the supply is up and for 1 us after
 SPEED changes. The bias misses the first of those at ss_cold and meets the second
