@@ -100,7 +100,7 @@ XQ3N Q3 Q2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 p
 * STBC = C6 or Q2: it rises with C6, about 1.4 ns after CLK, and falls with Q2, about 0.9 ns
 * after the fine strobe. The coarse comparators' reset kicks the taps they sit on, and an
 * earlier STBC, which fell with CLK, put that kick 0.7 ns before the fine strobe. Their
-* decision now comes 0.9 ns into the hold, so its kick is over before the folder outputs
+* decision now comes about 0.95 ns into the hold, so its kick is over before the folder outputs
 * are released.
 * 2/0.15 series PMOS and 0.5/0.15 NMOS: NOR, then the driver
 XA1P SA C6 SAN VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
