@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all cosim stimuli test convert stair powerup clean
+.PHONY: all cosim stimuli test convert stair powerup cost clean
 
 all: cosim
 
@@ -33,3 +33,7 @@ stair: cosim
 # Supply ramp and calibration at the published reset wait, slow and cold (about 1.5 h)
 powerup: cosim
 	signoff sim runs/longruns.toml powerup --corner ss_cold --samples 0
+
+# CPU seconds a simulated microsecond at tt: fast mode, the wait after SPEED falls, slow mode
+cost: cosim
+	signoff sim runs/longruns.toml cost --corner tt --samples 0

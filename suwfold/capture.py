@@ -36,14 +36,27 @@ def read_wrdata(path):
     return names, data
 
 
-def bit_columns(names, prefix, width):
-    """Column indices of PREFIX0 .. PREFIX(width-1), as ngspice names them (v(dout0) or dout0)."""
+def _column_index(names):
     index = {}
     for column, name in enumerate(names):
         bare = name.lower()
         if bare.startswith("v(") and bare.endswith(")"):
             bare = bare[2:-1]
         index[bare] = column
+    return index
+
+
+def column(names, name):
+    """Column index of one node, as ngspice names it (v(done) or done)."""
+    index = _column_index(names)
+    if name not in index:
+        raise CaptureError(f"missing column: {name}")
+    return index[name]
+
+
+def bit_columns(names, prefix, width):
+    """Column indices of PREFIX0 .. PREFIX(width-1), as ngspice names them (v(dout0) or dout0)."""
+    index = _column_index(names)
     missing = [f"{prefix}{bit}" for bit in range(width) if f"{prefix}{bit}" not in index]
     if missing:
         raise CaptureError(f"missing columns: {', '.join(missing)}")

@@ -27,7 +27,7 @@ def convert(folder):
 
 def _calibration_cycles(names, data, schedule):
     """Clock cycles from the release of RST_N to the rise of DONE."""
-    done = data[:, capture.bit_columns(names, "done", 1)[0]]
+    done = data[:, capture.column(names, "done")]
     high = done.max()
     if high < 0.5:
         raise capture.CaptureError("DONE never rose")
@@ -65,6 +65,54 @@ def powerup(folder):
     return figures
 
 
+def _marks(path):
+    """Solver time and time points at each 'mark' that the cost deck echoes into its log."""
+    if not path.is_file():
+        raise capture.CaptureError(f"{path}: no such file")
+    marks = {}
+    current = None
+    for line in path.read_text().splitlines():
+        line = line.strip()
+        if line.startswith("mark "):
+            current = line.split()[1]
+            marks[current] = {}
+        elif current is not None and "=" in line:
+            key, _, value = line.partition("=")
+            key = key.strip()
+            if key in ("Transient analysis time", "Transient timepoints"):
+                try:
+                    marks[current][key] = float(value)
+                except ValueError:
+                    raise capture.CaptureError(f"{path}: unreadable line {line!r}") from None
+    for name in ("warmup", "speed_low", "slow_start", "stop"):
+        if len(marks.get(name, {})) != 2:
+            raise capture.CaptureError(f"{path}: mark {name} is missing or incomplete")
+    return marks
+
+
+def cost(folder):
+    """CPU seconds of the solver per simulated microsecond, fast, after SPEED falls and slow."""
+    schedule = stimulus.cost_schedule()
+    marks = _marks(Path(folder) / "run.log")
+    events = schedule.events
+    stretches = {"fast": ("warmup", "speed_low", events["fast_start"], events["speed_low"]),
+                 "wait": ("speed_low", "slow_start", events["speed_low"], events["slow_start"]),
+                 "slow": ("slow_start", "stop", events["slow_start"], schedule.stop)}
+    figures = {}
+    for name, (first, last, start, end) in stretches.items():
+        seconds = marks[last]["Transient analysis time"] - marks[first]["Transient analysis time"]
+        points = marks[last]["Transient timepoints"] - marks[first]["Transient timepoints"]
+        microseconds = (end - start) * 1e6
+        figures[f"{name}_cpu_s_per_us"] = round(seconds / microseconds, 1)
+        figures[f"{name}_points_per_ns"] = round(points / (microseconds * 1e3), 2)
+    names, data = capture.read_wrdata(Path(folder) / "dout.txt")
+    for mode in ("fast", "slow"):
+        codes = capture.sample_codes(names, data, schedule.read_times(mode))
+        print(f"{mode} codes: " + " ".join(str(code) for code in codes))
+        figures[f"{mode}_code_errors"] = staircase.code_errors(codes, schedule.expected(mode))
+    return figures
+
+
 def _trim_codes(path):
     """The sixteen trim codes from the 'trim bits' lines that the deck echoes into its log."""
     if not path.is_file():
@@ -87,7 +135,7 @@ def _trim_codes(path):
     return [sum(bits[4 * crossing + bit] << bit for bit in range(4)) for crossing in range(16)]
 
 
-BENCHES = {"convert": convert, "stair": stair, "powerup": powerup}
+BENCHES = {"convert": convert, "stair": stair, "powerup": powerup, "cost": cost}
 
 
 def main(argv=None):

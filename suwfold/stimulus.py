@@ -149,6 +149,26 @@ def stair_schedule(calibration_cycles=88, speed_wait=1e-6):
     return schedule
 
 
+def cost_schedule(warmup_cycles=8, fast_levels=16, wait_cycles=10, slow_levels=6):
+    """Mid-code trims: warm-up, a fast stretch of levels, SPEED low, a wait, a slow stretch.
+
+    The cost bench stops at the events ``fast_start``, ``speed_low``, ``slow_start`` and
+    at the end, and reads the solver's time at each stop.
+    """
+    schedule = Schedule()
+    schedule.add_cycles(warmup_cycles, FAST_PERIOD)
+    schedule.events["reset_release"] = schedule.edges[1] + FAST_PERIOD / 2
+    schedule.events["fast_start"] = schedule.edges[-1] + FAST_PERIOD
+    schedule.add_staircase(range(8, 8 + 3 * fast_levels, 3), FAST_PERIOD, "fast")
+    schedule.add_cycles(LATENCY + 1, FAST_PERIOD)
+    schedule.events["speed_low"] = schedule.edges[-1] + FAST_PERIOD / 2
+    schedule.add_cycles(wait_cycles, SLOW_PERIOD)
+    schedule.events["slow_start"] = schedule.edges[-1] + SLOW_PERIOD
+    schedule.add_staircase(range(4, 4 + 10 * slow_levels, 10), SLOW_PERIOD, "slow")
+    schedule.add_cycles(LATENCY + 1, SLOW_PERIOD)
+    return schedule
+
+
 def powerup_schedule(supply_ramp=100e-9, reset_wait=RESET_WAIT, calibration_cycles=88):
     """Supply ramp, RST_N released at the published wait, calibration with the inputs at 0 V."""
     schedule = Schedule(supply_ramp=supply_ramp, calibration_input=0.0)
@@ -178,6 +198,10 @@ def write_include(schedule, path, title):
                           scale_by_supply=True))
     else:
         lines.append("Vsupply avdd 0 {vdd}")
+    for name in ("fast_start", "speed_low", "slow_start"):
+        if name in schedule.events:
+            lines.append(f".csparam t_{name} = {schedule.events[name]:.6e}")
+    lines.append(f".csparam t_stop = {schedule.stop:.6e}")
     lines.append(f".tran 0.2n {schedule.stop:.6e}")
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -188,6 +212,7 @@ def main():
     harness.write_all(root)
     write_include(convert_schedule(), root / "convert.inc", "convert: 64 levels and four overrange levels, fast mode")
     write_include(stair_schedule(), root / "stair.inc", "stair: calibration, fast and slow staircases")
+    write_include(cost_schedule(), root / "cost.inc", "cost: fast levels, SPEED low, a wait, slow levels")
     write_include(powerup_schedule(), root / "powerup.inc", "powerup: supply ramp, reset wait, calibration")
 
 
