@@ -11,7 +11,8 @@ set num_threads=1
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
 
 * the solver's own time and time points at each mark, read by the post
-stop when time > t_fast_start
+let t = t_fast_start
+stop when time > $&t
 run
 echo "mark warmup"
 rusage trantime tranpoints

@@ -86,7 +86,7 @@ Xmux inp inn tp15 tp14 tp13 tp12 tp11 tp10 tp9 tp8 tp7 tp6 tp5 tp4 tp3 tp2 tp1 t
 Xth outp outn trk trke vb op on VDD 0 th
 Xshift op on p0 p4 p8 p12 p16 p20 p24 p28 p32 p36 p40 p44 p48 p52 p56 p60 p64 p68 p72 p76 p80 p84 p88 p92 p30 p46 p62
 + n0 n4 n8 n12 n16 n20 n24 n28 n32 n36 n40 n44 n48 n52 n56 n60 n64 n68 n72 n76 n80 n84 n88 n92 n30 n46 n62 ns nc speed VDD 0 shift
-Xbias vrefp vrefn ibias speed ns nc nt nu nl vb VDD 0 bias
+Xbias vrefp vrefn ibias speed ns nc nt nu nl vb loop loop VDD 0 bias
 
 .include "$ROOT/benches/strings_load.inc"
 

@@ -1,5 +1,5 @@
 * Bias: IBIAS mirrors, V/I loop through replica followers, VB
-.subckt bias VREFP VREFN IBIAS SPEED NS NC NT NU NL VB VDD VSS
+.subckt bias VREFP VREFN IBIAS SPEED NS NC NT NU NL VB LOOPO LOOPI VDD VSS
 
 * speed select
 XMspn speedb SPEED VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,19 +57,20 @@ XMcy rep_n NC rep_s VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 p
 XMsy rep_s NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
 
 * OTA, output rises with sense - rep_n
+* LOOPO and LOOPI are the loop's break point, joined in core and opened by the stability bench
 * 5 uA tail from the reference
 XMotat ota_tail pref VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 10/2 LVT pair: inputs near 0.6 V, sigma(Vos) about 1.5 mV
 XMota1 ota_d sense ota_tail ota_tail sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMota2 loop_g rep_n ota_tail ota_tail sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMota2 LOOPO rep_n ota_tail ota_tail sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMota3 ota_d ota_d VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMota4 loop_g ota_d VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMota4 LOOPO ota_d VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * dominant pole
-XCc loop_g VSS sky130_fd_pr__cap_mim_m3_1 W=38 L=38 mf=1
+XCc LOOPO VSS sky130_fd_pr__cap_mim_m3_1 W=38 L=38 mf=1
 
 * loop current into the PMOS mirror, 25 uA
 * NS-size unit keeps loop_g near 0.7 V, inside the OTA's output range
-XMg pmir loop_g VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMg pmir LOOPI VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * five 2/1 units at 5 uA
 XMpmir pmir pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=5 m=5
 

@@ -6,7 +6,7 @@
 
 * references, bias and clocks
 Xladder VREFP VREFN TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0 VDD VSS ladder
-Xbias VREFP VREFN IBIAS SPEED NS NC NT NU NL VB VDD VSS bias
+Xbias VREFP VREFN IBIAS SPEED NS NC NT NU NL VB LOOP LOOP VDD VSS bias
 Xclkgen CLK TRK TRKE STBF STBC EQ VDD VSS clkgen
 
 * input path; the negative tap of crossing n is TP[15-n]
