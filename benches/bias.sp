@@ -24,10 +24,10 @@ Cinject inject loop_g 1
 Vinject inject 0 DC 0 AC 1
 * NS and NC gates of the four strings (loaded and drive strings), drains near the string bottoms
 Vnsd_a nsd_a 0 0.75
-Xncload_p nsd_a nc_a nsd_p 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=48 m=48
-Xnsload_p nsd_p ns_a 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=48 m=48
-Xncload_n nsd_a nc_a nsd_n 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=48 m=48
-Xnsload_n nsd_n ns_a 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=48 m=48
+Xncload_p nsd_a nc_a nsd_p 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=36 m=36
+Xnsload_p nsd_p ns_a 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=36 m=36
+Xncload_n nsd_a nc_a nsd_n 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=36 m=36
+Xnsload_n nsd_n ns_a 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=36 m=36
 cwns_a ns_a 0 200f
 Cvb_a vb_a 0 1p
 
@@ -36,7 +36,11 @@ Cvb_a vb_a 0 1p
 Vddr VDDR 0 PWL(0 0 1u {vdd})
 Iibias_r 0 ibias_r 10u
 Ribias_r ibias_r 0 1meg
-Bspeed speed_src 0 V = v(VDDR) * (time < 4u ? 1 : 0)
+* SPEED falls in 1 ns from a PWL, whose corners are breakpoints: a step written into the
+* B source's expression had none, and at ff_hot the run crawled for over 20 CPU minutes
+* after it.
+Vspeedx speedx 0 PWL(0 1 4u 1 4.001u 0)
+Bspeed speed_src 0 V = v(VDDR) * v(speedx)
 Rspeed speed_src speed 1k
 Cspeed speed 0 50f
 Btrk trk_src 0 V = v(VDDR)

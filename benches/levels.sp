@@ -11,9 +11,11 @@ Iibias 0 ibias 10u
 Ribias ibias 0 1meg
 
 * converter input through 50 ohm
-Vinp inp_src 0 0.9
+Vinp inp_src instep_p 0.9
+Vstepp instep_p 0 pwl(0 0 1 0)
 Rinp inp_src inp 50
-Vinn inn_src 0 0.9
+Vinn inn_src instep_n 0.9
+Vstepn instep_n 0 pwl(0 0 1 0)
 Rinn inn_src inn 50
 
 * static controls, logic high follows VDD
@@ -92,10 +94,11 @@ Xbias vrefp vrefn ibias speed ns nc nt nu nl vb loop loop VDD 0 bias
 
 .control
 set num_threads=1
-save v(stbf) v(p16) v(n76) v(p32) v(n60) v(p48) v(n44) v(p64) v(n28) v(p76) v(n16) v(p92) v(n92) v(p0) v(op) v(on) v(outp) v(outn) v(vb) v(vdd) v(xbias.vb_level) v(xbias.rep_p) v(xbias.rep_n) v(xbias.sense) v(xfold0.tailp2) v(ns) v(nc) v(nt) v(nu) v(nl) v(vrefp) v(vrefn) v(xth.gate_p) v(xth.gate_n) v(p20) v(n72) v(p80) v(n12) v(tp15) v(tp0)
+save v(stbf) v(p16) v(n76) v(p32) v(n60) v(p48) v(n44) v(p64) v(n28) v(p76) v(n16) v(p92) v(n92) v(p0) v(op) v(on) v(outp) v(outn) v(vb) v(vdd) v(xbias.vb_level) v(xbias.op_level) v(xbias.rep_p) v(xbias.rep_n) v(xbias.sense) v(xfold0.tailp0) v(xfold0.tailp1) v(xfold0.tailp2) v(xfold0.tailp3) v(xfold3.tailp3) v(ns) v(nc) v(nt) v(nu) v(nl) v(vrefp) v(vrefn) v(xth.gate_p) v(xth.gate_n) v(p20) v(n72) v(p80) v(n12) v(tp15) v(tp0)
 
 * normal path, one DC input a boundary, read at the third fine strobe; k = 2 first for the gain
 set emax = 0
+let tailmin = 10
 foreach k 2 18 34 50 62
   let vd = ($k - 32) * 12.5m
   alter @vinp[dc] = 0.9 + vd / 2
@@ -115,6 +118,25 @@ foreach k 2 18 34 50 62
   end
   let e = abs(vtp - vtn) / $gain * 1000
   echo "cross_err_k$k = $&e"
+
+* tail node of the pair that crosses at k: folder (k - 2)/4 mod 4, pair (k - 2)/16
+  if $k = 2
+    let tl = v(xfold0.tailp0)[last]
+  end
+  if $k = 18
+    let tl = v(xfold0.tailp1)[last]
+  end
+  if $k = 34
+    let tl = v(xfold0.tailp2)[last]
+  end
+  if $k = 50
+    let tl = v(xfold0.tailp3)[last]
+  end
+  if $k = 62
+    let tl = v(xfold3.tailp3)[last]
+  end
+  echo "tail_k$k = $&tl"
+  let tailmin = min(tailmin, tl)
   if e > $emax
     set emax = "$&e"
   end
@@ -129,6 +151,8 @@ foreach k 2 18 34 50 62
     let num = v(nu)[last]
     let nlm = v(nl)[last]
     let lvm = v(xbias.vb_level)[last]
+    let olm = v(xbias.op_level)[last]
+    echo "op_level = $&olm"
     echo "vb = $&vbm"
     echo "vb_level = $&lvm"
     echo "op_hold = $&opm"
@@ -159,6 +183,40 @@ foreach k 2 18 34 50 62
   end
 end
 echo "gain = $gain"
+echo "tail_min_v = $&tailmin"
+
+* consecutive levels, codes 13 then 14: the input steps 0.8 ns after the second clock
+* edge, as the staircase benches step it, and the third strobe reads the sample of the
+* third edge; against code 14 held from the start
+* each tran makes a new plot, so values that outlive it are kept in variables
+let vfirst = (13 - 31.5) * 12.5m
+let vsecond = (14 - 31.5) * 12.5m
+let half = (vsecond - vfirst) / 2
+let mhalf = -half
+set vfirst = "$&vfirst"
+set vsecond = "$&vsecond"
+set half = "$&half"
+set mhalf = "$&mhalf"
+foreach case 0 1
+  if $case = 0
+    alter @vinp[dc] = 0.9 + $vsecond / 2
+    alter @vinn[dc] = 0.9 - $vsecond / 2
+  else
+    alter @vinp[dc] = 0.9 + $vfirst / 2
+    alter @vinn[dc] = 0.9 - $vfirst / 2
+    alter @vstepp[pwl] = [ 0 0 9.05n 0 10.05n $half ]
+    alter @vstepn[pwl] = [ 0 0 9.05n 0 10.05n $mhalf ]
+  end
+  tran 20p 27n
+  meas tran tstrobe when v(stbf)=0.9 rise=3
+  let last = floor(mean(time lt tstrobe) * length(time) + 0.5) - 1
+  let held = v(op)[last] - v(on)[last]
+  set held$case = "$&held"
+end
+alter @vstepp[pwl] = [ 0 0 1 0 ]
+alter @vstepn[pwl] = [ 0 0 1 0 ]
+let history = abs($held1 - $held0) / $gain * 1000
+echo "history_mv = $&history"
 echo "cross_err_mv = $emax"
 
 * calibration path, CAL high and one SEL, input at mid-scale

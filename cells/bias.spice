@@ -25,11 +25,12 @@ XMntsw NT speedb nt_slow VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=
 XMnlm NL NT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
 XMnld NL NL VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 
-* Replica followers at the th followers' current density (100 uA on 20 um)
+* Replica followers at the th followers' current density (100 uA on 20 um), their bodies on
+* the substrate like the followers'
 * Their source difference is the reference span times the follower gain, so the
 * loop current, and with it the string step, carries that gain.
-XMrp rep_d VREFP rep_p rep_p sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2
-XMrn rep_d VREFN rep_n rep_n sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2
+XMrp rep_d VREFP rep_p VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2
+XMrn rep_d VREFN rep_n VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2
 
 * Replica drains sit about 0.28 V below VDD, so that the replicas see the same drain-source
 * voltage as the th followers, whose gates sit near 1.2 V in hold. The short native devices
@@ -39,16 +40,15 @@ XRdrop0 VDD rdrop sky130_fd_pr__res_generic_po W=4 L=60
 XRdrop1 rdrop rep_d sky130_fd_pr__res_generic_po W=4 L=60
 
 * Loop resistor, the strings' poly at the same width
-* Each string carries six times the loop current and a tap step is 1/64 of the span, so the
-* loop resistor is 384 string segments (0.75 um each) over the ratio of the hold gain to
-* the replicas' gain. That ratio is 0.88 in the levels bench at tt. At 83.6 um a piece
-* (0.86) the step came out 2.2 % short and the end crossings sat 8 mV outward. With the
-* th's pedestal compensation and VB raised, 81.8 um left the end crossings 3.4 mV off at
-* tt; at 81.0 um they are within 0.9 mV.
-XRloop0 rep_p rloop1 sky130_fd_pr__res_generic_po W=4 L=81.0
-XRloop1 rloop1 rloop2 sky130_fd_pr__res_generic_po W=4 L=81.0
-XRloop2 rloop2 rloop3 sky130_fd_pr__res_generic_po W=4 L=81.0
-XRloop3 rloop3 sense sky130_fd_pr__res_generic_po W=4 L=81.0
+* Each string carries 4.5 times the loop current and a tap step is 1/64 of the span, so the
+* loop resistor is 288 string segments (1 um each) over the ratio of the hold gain to the
+* replicas' gain, about 0.86 at tt in the levels bench. The ratio moved when the followers'
+* and replicas' bodies went to the substrate: at 81.0 um a piece the step came out 2.3 %
+* long, at 82.9 um 0.9 % long.
+XRloop0 rep_p rloop1 sky130_fd_pr__res_generic_po W=4 L=83.65
+XRloop1 rloop1 rloop2 sky130_fd_pr__res_generic_po W=4 L=83.65
+XRloop2 rloop2 rloop3 sky130_fd_pr__res_generic_po W=4 L=83.65
+XRloop3 rloop3 sense sky130_fd_pr__res_generic_po W=4 L=83.65
 
 * loop sinks, 4 NS units each, cascoded like the string sinks so that both see the same drain
 XMcx sense NC sense_s VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
@@ -85,7 +85,7 @@ XMsud start NC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2
 XMsuk pmir start VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NS: 75 uA into three units
-* Three units rather than one: NS carries the gates of 96 string sinks, about 5 pF, and
+* Three units rather than one: NS carries the gates of 72 string sinks, about 4 pF, and
 * its pole sits inside the loop. With one unit the phase margin fell to 56 deg at tt.
 XMnsf NS pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=15 m=15
 * The diode is cascoded like the sinks, so the sinks copy its 25 uA a unit at the same drain
@@ -100,7 +100,7 @@ XMnsd ns_s NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10
 * 10 mV changed the string current by 1.8 % for several nanoseconds.
 XMncf NC pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMncd NC NC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* NC decoupling, 2 pF of gate: the string bottoms kick NC through 96 cascodes every hold,
+* NC decoupling, 2 pF of gate: the string bottoms kick NC through 72 cascodes every hold,
 * and the diode alone takes tens of nanoseconds to restore it
 XMncc VSS NC VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=6 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=4 m=4
 
@@ -112,28 +112,26 @@ XMnud NU NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58
 XMnus nu_slow NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=60 m=60
 XMnusw NU speedb nu_slow VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* VB: a level of loop current on the loop poly, buffered by a PMOS follower
-* The level is the source of a diode-connected copy of the output follower, so the two
-* source-gate voltages cancel and VB follows the level at every corner. Twelve segments
-* put VB near 1.14 V at tt (levels bench). The th's plate capacitors cancel most of the
-* charge that its switches put on the follower gates at the start of the hold, so VB is
-* 0.16 V higher than with ten segments to keep the gates' hold level. What charge is left
-* returns to VB each track: the PMOS follower sinks it at low impedance, and the 10 uA
-* source supplies it when it is negative.
-* six 2/1 units: 30 uA, of which 10 uA go to the diode
-XMvbl vb_level pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6
-XRvb0 vb_level rvb1 sky130_fd_pr__res_generic_po W=1 L=102.8
-XRvb1 rvb1 rvb2 sky130_fd_pr__res_generic_po W=1 L=102.8
-XRvb2 rvb2 rvb3 sky130_fd_pr__res_generic_po W=1 L=102.8
-XRvb3 rvb3 rvb4 sky130_fd_pr__res_generic_po W=1 L=102.8
-XRvb4 rvb4 rvb5 sky130_fd_pr__res_generic_po W=1 L=102.8
-XRvb5 rvb5 rvb6 sky130_fd_pr__res_generic_po W=1 L=102.8
-XRvb6 rvb6 rvb7 sky130_fd_pr__res_generic_po W=1 L=102.8
-XRvb7 rvb7 rvb8 sky130_fd_pr__res_generic_po W=1 L=102.8
-XRvb8 rvb8 rvb9 sky130_fd_pr__res_generic_po W=1 L=102.8
-XRvb9 rvb9 rvb10 sky130_fd_pr__res_generic_po W=1 L=102.8
-XRvb10 rvb10 rvb11 sky130_fd_pr__res_generic_po W=1 L=102.8
-XRvb11 rvb11 VSS sky130_fd_pr__res_generic_po W=1 L=102.8
+* VB: the followers' output level plus a native replica's gate-source voltage
+* A level of loop current on the loop poly sets where OP and ON sit in hold. A native
+* diode at the followers' current density and body stands on it, so VB carries the
+* followers' own shift at every corner and the string tops hold their level: with VB
+* fixed the shift fell from +0.06 V at tt to -0.03 V at ss_cold and took the pair tails
+* under 0.15 V there. A PMOS follower buffers the diode's gate level onto VB. The level
+* is the source of a diode-connected copy of the output follower, so the two
+* source-gate voltages cancel and VB follows the level at every corner. What charge the
+* th leaves on VB returns to it each track: the PMOS follower sinks it at low impedance,
+* and the 10 uA source supplies it when it is negative.
+* twelve 2/1 units: 60 uA, of which 10 uA go to the PMOS diode and 50 uA to the native one
+XMvbl vb_level pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=12 m=12
+* one 10/0.5 follower finger at 50 uA, the followers' 5 uA/um
+XMvbr vb_level vb_level op_level VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* five 1/100 segments: about 23 kohm, OP and ON near 1.15 V in hold
+XRvb0 op_level rvb1 sky130_fd_pr__res_generic_po W=1 L=109
+XRvb1 rvb1 rvb2 sky130_fd_pr__res_generic_po W=1 L=109
+XRvb2 rvb2 rvb3 sky130_fd_pr__res_generic_po W=1 L=109
+XRvb3 rvb3 rvb4 sky130_fd_pr__res_generic_po W=1 L=109
+XRvb4 rvb4 VSS sky130_fd_pr__res_generic_po W=1 L=109
 * 10/0.5 LVT at 10 uA, in its own well like the output device
 XMvbd vb_gate vb_gate vb_level vb_level sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 2/1 on NS: 10 uA

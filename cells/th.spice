@@ -45,8 +45,9 @@ XMvbn gate_n trkeb VB VB sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=4 ad=8.7 as=
 * followers, each string carries the whole bias
 * Twelve 10/0.5 fingers make one 60 um^2 device (sigma(Vos) about 0.8 mV). The kit bins the
 * native device only at W = 10, so the fingers are m copies with mult for the mismatch.
-XMfp VDD gate_p OP OP sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=12 m=12
-XMfn VDD gate_n ON ON sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=12 m=12
+* The native device has no well of its own, so its body is the substrate.
+XMfp VDD gate_p OP VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=12 m=12
+XMfn VDD gate_n ON VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=12 m=12
 
 * pedestal compensation
 * When TRKE falls, the VB switches put about 40 fC on each follower gate, which lifted both

@@ -59,3 +59,128 @@ C2        serious   Calibration released while the bias still settles    RST_N m
 Not taken: a 35 um^2 comparator input pair for sigma(Vos) of 0.8 mV, because it
 would load the interpolation taps past the settling budget. The bleeds and the
 fallback comparator trim of R4 stand in its place.
+
+Later reviews
+-------------
+
+Three more reviews read the first converter on transistors, the plan as revised
+for it, and the converter at typical. Their findings, with what now covers each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R11
+     - fatal
+     - Neighbouring pairs, not I_u R_s, set the trim step and the centring.
+     - Outer dummy pairs on strings of 92 segments, so every trimmed pair has a
+       neighbour on each side. The step servo is not built.
+     - ``trim`` and ``foldcal`` through the real bias and strings at every corner;
+       trim_step is listed.
+   * - R12
+     - serious
+     - The interpolation ignores SPEED, so slow mode couples the folders by about
+       a half.
+     - The interpolation segments scale with SPEED.
+     - ``foldcal``'s slow-mode pass with the fast-mode codes (residual_slow_mv).
+   * - R13
+     - serious
+     - VB is pumped by the switch charge.
+     - VB buffer that sources and sinks, pedestal compensation in the th, and
+       benches that warm up.
+     - ``th`` and ``levels`` at every corner.
+   * - R14
+     - serious
+     - The string step does not follow the hold gain over corners.
+     - Not fixed: the loop copies a ratio set at tt.
+     - string_crossing at every corner, listed.
+   * - R15, R22
+     - serious
+     - Comparator offset breaks the DNL budget, and the search carries it into
+       the trimmed crossings.
+     - A 4-bit offset trim on every fine comparator, searched before the pairs.
+     - ``comp`` with 30 samples at every corner (comp_trim_residual).
+   * - R16
+     - serious
+     - Benches do not use the real cells.
+     - The bias cell has loop-break ports that core joins, and the stability
+       bench opens them on the cell itself. trim and foldcal drive the folders
+       from the real levels.
+     - ``bias`` (bias_stability); ``trim``, ``foldcal``.
+   * - R17, R23, R28
+     - serious
+     - The converter costs too much CPU for the staircase rows to run in CI, and
+       the stair post read a column the deck never wrote.
+     - KLU, xtrtol = 3, the cost benchmark, a mux of 108 FETs instead of 236,
+       drive strings merged between their links, and the post reading v(done).
+     - ``make cost`` (doc/notes, cost of the whole-converter runs); a test of the
+       post on a capture with DONE. The stair rows are listed with the measured
+       cost.
+   * - R18, R25, R34
+     - fatal
+     - Tracking resumed before a slow decision; EQ's release and the fine strobe
+       came from different chains, so the settling window shrank at ss_cold and
+       did not grow in slow mode.
+     - One chain for EQ's release and the fine strobe, its delays scaled by
+       SPEED; tracking resumes after the fine decision.
+     - ``clkgen`` at every corner in both modes (window and decision margin rows).
+   * - R19, R29, R31, R32
+     - fatal
+     - The step is stretched by the neighbours, most at ff_hot and differently in
+       each mode.
+     - The chopped step servo of the plan. Not built.
+     - ``trim`` prints eta for each mode at every corner; trim_range and
+       trim_step are listed.
+   * - R20
+     - fatal
+     - Turning off slices of a pair in slow mode moves its offset.
+     - Every pair keeps all of its devices in both modes.
+     - ``foldcal``'s slow-mode pass.
+   * - R21, R30
+     - fatal
+     - A neighbour trimmed later moves a finished crossing.
+     - The split search: three decisions for every crossing, the last decision in
+       a second pass for the twelve that have a neighbour trimmed later.
+     - ``foldcal`` searches in that order; the controller's sequence test counts
+       99 cycles.
+   * - R24
+     - fatal
+     - The pair tails have no headroom at ss_cold.
+     - VB is a native diode above a level at the followers' current density, and
+       the level is 0.1 V higher (doc/notes, pair tail headroom).
+     - ``levels`` at every corner (pair_headroom).
+   * - R26
+     - fatal
+     - No power is left for the step servo.
+     - The strings carry 450 uA on segments a third longer.
+     - power_fast and power_slow.
+   * - R27
+     - serious
+     - A step between consecutive levels was held wrongly at ss_cold.
+     - The levels bench steps its input between codes 13 and 14 as the staircase
+       benches do, on the real clock generator and hold.
+     - ``levels`` at every corner (hold_history).
+   * - R33
+     - serious
+     - A comparator trimmed with its gates on one input sits at the wrong common
+       mode.
+     - EQ is held while CALC is high, so the gates sit at the folders' working
+       common mode.
+     - ``comp`` at every corner.
+   * - R35
+     - fatal
+     - The converter benches measured against a span 3 % wider than the ladder's
+       at the pins.
+     - Every bench feeds the references through 2 ohm, so the span at the pins is
+       within 0.3 % of 400 mV.
+     - ``convert`` at the pins' scale (convert_typical, listed).
+   * - R36
+     - serious
+     - Slow mode after calibration reads level 55 as code 24.
+     - Not found yet.
+     - The stair bench's slow rows (not in CI); the cost bench's slow stretch.
