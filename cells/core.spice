@@ -7,7 +7,7 @@
 * references, bias and clocks
 Xladder VREFP VREFN TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0 VDD VSS ladder
 Xbias VREFP VREFN IBIAS SPEED NS NC NT NU NL VB VDD VSS bias
-Xclkgen CLK TRK TRKE STBF STBC EQ VDD VSS clkgen
+Xclkgen CLK SPEED CALC TRK TRKE STBF STBC EQ VDD VSS clkgen
 
 * input path; the negative tap of crossing n is TP[15-n]
 Xmux INP INN TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0 TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 CAL SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 MP MN VDD VSS mux
@@ -29,7 +29,7 @@ Xfold3 P0 P92 P12 P76 P60 P44 P28 N0 N0 N80 N16 N32 N48 N64 FP3 FN3
 
 * interpolation and fine comparators
 Xinterp FN3 FP3 FN2 FP2 FN1 FP1 FN0 FP0
-+ Y31 Y30 Y29 Y28 Y27 Y26 Y25 Y24 Y23 Y22 Y21 Y20 Y19 Y18 Y17 Y16 Y15 Y14 Y13 Y12 Y11 Y10 Y9 Y8 Y7 Y6 Y5 Y4 Y3 Y2 Y1 Y0 VDD VSS interp
++ Y31 Y30 Y29 Y28 Y27 Y26 Y25 Y24 Y23 Y22 Y21 Y20 Y19 Y18 Y17 Y16 Y15 Y14 Y13 Y12 Y11 Y10 Y9 Y8 Y7 Y6 Y5 Y4 Y3 Y2 Y1 Y0 SPEED VDD VSS interp
 Xfine0 Y0 Y1 STBF FINE0 FINEB0 VDD VSS comp
 Xfine1 Y2 Y3 STBF FINE1 FINEB1 VDD VSS comp
 Xfine2 Y4 Y5 STBF FINE2 FINEB2 VDD VSS comp

@@ -32,10 +32,11 @@ ladder  VREFP VREFN TP[15:0]                             TP[n] is tap 2 + 4n of 
 fold    GP[6:0] GN[6:0] OUTP OUTN TRIM[15:0] DEC SPEED   trimmed pair j (0 to 3) has gates GP[j],
         EQ NT NU NL                                      GN[j] and the code TRIM[4j+3:4j]; EQ high
                                                          shorts OUTP to OUTN (clkgen's EQ in core)
-interp  F[7:0] Y[31:0]                                   F[2f] = OUTP of folder f, F[2f+1] = OUTN
+interp  F[7:0] Y[31:0] SPEED                             F[2f] = OUTP of folder f, F[2f+1] = OUTN;
+                                                         segments 10 kohm fast, 40 kohm slow
 comp    INP INN STB Q QB                                 Q high when INP > INN at the rising STB
 bias    VREFP VREFN IBIAS SPEED NS NC NT NU NL VB
-clkgen  CLK TRK TRKE STBF STBC EQ
+clkgen  CLK SPEED CALC TRK TRKE STBF STBC EQ             CALC high holds EQ high
 ======= ================================================ =============================================
 
 Vectors are written out bit by bit in SPICE, highest bit first (``SEL15 ...
@@ -117,25 +118,51 @@ why the range comparators exist. Just below boundary 2 comparators 14, 15, 0
 and 1 read one and the others zero. From boundary 2 upwards the ones fill from
 comparator 2 through one fold and empty from comparator 2 through the next.
 
+The interpolation segments are 10 kohm in fast mode and 40 kohm in slow mode, so
+that they scale with R_L (5 and 20 kohm). A folder output of the ring, driven
+through R_L and tied to its two neighbours through four segments, keeps
+1/(1 + 2 (R_L/R_chain)(1 - cos 45 deg)) of the fold fundamental, about 0.93 in
+both modes (0.77 in slow mode before the segments scaled). The fast-mode switch
+adds 0.7 to 1.5 kohm to each segment alike, which leaves the taps at exact
+quarters and moves the fraction by under 1 %.
+
 Clock phases
 ------------
 
 The bench clock has a 50 % duty cycle. Hold starts at the rising edge of CLK
-and lasts until about 1.55 ns after its falling edge (4.26 ns of the 6.25 ns
-period at tt in fast mode, clkgen bench). TRKE falls first, opening the
-follower-side switches, and TRK follows about 0.42 ns after the rising edge.
-EQ shorts the folder outputs through the track and for about 1.9 ns into the
-hold, while the strings swing from mid-scale to the sample, and releases them
-about 1.86 ns before the fine strobe, so each output rises from zero difference
-towards its final value. STBC strobes the coarse and range comparators about
-0.95 ns into the hold and stays high until about 0.9 ns after the fine strobe,
-so their reset kick on the taps falls in the track. STBF strobes the fine
-comparators about 1.05 ns after the falling edge of CLK. One chain of
-long-channel inverters delays both STBF and the end of the hold, so the decision
-window between them (about 0.5 ns) scales with the corner. Each strobe is high
-while its comparators evaluate and low while they reset. The SR latches hold the
-result across the reset, and the controller registers them at the next rising
-edge of CLK. All times are from the clkgen bench at tt (schematic).
+and ends a fixed delay after the fine strobe. TRKE falls first, opening the
+follower-side switches, and TRK follows about 0.1 ns later.
+
+The settling window is set by one short delay. KA is CK delayed through poly and
+gate capacitance, and SPEED low makes its poly four times longer. The rise of KA
+releases EQ, which has shorted the folder outputs through the track, about 0.2 ns
+into the hold (0.7 ns in slow mode). Its fall, the same delay after the falling
+edge of CLK, raises STBF. The window from EQ's release to the fine strobe is
+therefore the clock's high phase at every corner, about 3.3 ns at 160 MS/s and
+12.6 ns at 40 MS/s, and it moves with the clock's duty cycle. STBF stays high
+until the next rising edge, and the comparators reset while EQ shorts their
+inputs. Their latches hold the result, and the controller registers it at that
+rising edge.
+
+A second delay, ZB, follows KA by about 0.7 ns, mostly poly RC because the
+comparators regenerate slowest at ff_hot, where inverters are fastest. ZB ends
+the hold, so tracking resumes once a comparator fed with 1 mV has resolved. It
+also drives STBC, so the coarse and range comparators decide about 1 ns into the
+hold and reset in the track. CALC high holds EQ high, for the comparators' own
+trim.
+
+====================== ============ ============ ============ =================
+Figure (clkgen bench)  tt           ss_cold      ff_hot       own row
+====================== ============ ============ ============ =================
+hold, 160 MS/s         4.47 ns      4.85 ns      4.34 ns      3.9 to 5.0 ns
+track, 160 MS/s        1.78 ns      1.41 ns      1.91 ns      at least 1.2 ns
+window, 160 MS/s       3.29 ns      3.37 ns      3.26 ns      at least 1.8 ns
+window, 40 MS/s        12.6 ns      12.6 ns      12.6 ns      at least 7.2 ns
+decision margin fast   0.47 ns      0.41 ns      0.66 ns      above 0
+decision margin slow   0.48 ns      0.30 ns      0.24 ns      above 0
+====================== ============ ============ ============ =================
+
+All times are from the schematic without mismatch (clkgen bench at each corner).
 
 The controller's COARSE[2:0] is the thermometer of boundaries 16, 32 and 48,
 COARSE[3] is high above boundary 66 and COARSE[4] above boundary -2. Inputs
