@@ -33,7 +33,9 @@ fold    GP[6:0] GN[6:0] OUTP OUTN TRIM[15:0] DEC SPEED   trimmed pair j (0 to 3)
         EQ NT NU NL                                      GN[j] and the code TRIM[4j+3:4j]; EQ high
                                                          shorts OUTP to OUTN (clkgen's EQ in core)
 interp  F[7:0] Y[31:0]                                   F[2f] = OUTP of folder f, F[2f+1] = OUTN
-comp    INP INN STB Q QB                                 Q high when INP > INN at the rising STB
+comp    INP INN STB CT[3:0] CALC Q QB                    Q high when INP > INN at the rising STB;
+                                                         CT is the offset trim code, CALC high ties
+                                                         both gates to INP
 bias    VREFP VREFN IBIAS SPEED NS NC NT NU NL VB
 clkgen  CLK TRK TRKE STBF STBC EQ
 ======= ================================================ =============================================
@@ -140,3 +142,81 @@ edge of CLK. All times are from the clkgen bench at tt (schematic).
 The controller's COARSE[2:0] is the thermometer of boundaries 16, 32 and 48,
 COARSE[3] is high above boundary 66 and COARSE[4] above boundary -2. Inputs
 past either range comparator read 63 or 0.
+
+Comparator trim
+---------------
+
+Every comparator carries a 4-bit offset trim that draws no static current. Each
+bit drives a pair of NMOS varactors, one on each integrating node (X1 and X2),
+whose gates sit on the node and whose sources and drains sit on the bit's line. A
+line at VSS inverts the channel and a line at VDD leaves it off. The varactor on
+X2 is the wider one, by 0.4 um for a code, so a bit moves the balance between the
+nodes by about 0.35 fF a code. A single varactor of the smallest size would be
+about ten codes. A higher code turns varactors off, slows X1 against X2 and raises
+the threshold. A pair that is always on and one that is always off mirror the
+bits at code 1000, so the balance there does not depend on the off-state
+capacitance.
+
+While CALC is high, both gates are switched to INP and the CALC varactor pair
+moves the threshold down, so that the search ends on the nearest code. Each gate
+reaches its input through one of two equal PMOS switches, one set driven for
+normal operation and one for CALC, so both modes see the same kind of path. A
+mismatch between the two sets still turns the input pair's turn-on charge into a
+difference between the two modes, and that is most of what the trim leaves.
+
+A trim step scales with the input pair's overdrive, which follows the folders'
+common mode (about 0.98, 1.17 and 1.40 V at ss_cold, tt and ff_hot). The comp
+bench gives, with 30 mismatch samples (schematic):
+
+=================================== =========== =========== ===========
+Figure                              tt          ss_cold     ff_hot
+=================================== =========== =========== ===========
+trim step, without mismatch         3.16 mV     1.39 mV     4.81 mV
+offset before trim, sigma           4.73 mV     3.34 mV     6.01 mV
+offset after trim, mean             -0.06 mV    -0.09 mV    0.59 mV
+offset after trim, sigma            1.02 mV     0.92 mV     1.49 mV
+offset after trim, worst sample     1.82 mV     2.29 mV     3.42 mV
+decision time for 1 mV              415-443 ps  728-822 ps  318-339 ps
+kickback on 5 kohm                  11-14 mV    7-10 mV     16-20 mV
+input capacitance in reset          86 fF       78 fF       87 fF
+=================================== =========== =========== ===========
+
+The trim's reach from code 1000 is -22.8 to +24.6 mV at tt and about 10.5 mV
+either way at ss_cold, which is three times the offset sigma there. The input
+capacitance is almost all switch channel (the comparator without switches had
+7 fF in reset), and the folders' settling has not been checked with it. Narrower
+switches leave more mismatch between the two modes: with 8 um switches (49 fF)
+the offset after trim at ss_cold had a sigma of 2.5 mV and a worst sample of
+7.2 mV.
+
+The bench refers the offsets to the converter's input at 10.4 mV per LSB, which
+is what an interpolated comparator sees at the fine strobe at tt (Design review
+of the plan, Review of the converter at typical, R25), at every corner. The
+coarse and range comparators keep code 1000 with CALC low.
+
+Calibration sequence
+--------------------
+
+The controller counts its cycles from the first rising edge of CLK after RST_N
+rises. DONE rises on edge 99.
+
+========== ================================================================
+Edges      Action
+========== ================================================================
+1          CALC rises. Every pair and comparator code is 1000, crossing 0 is
+           selected, DEC is high
+2          settling
+3 to 6     one decision a cycle on all sixteen FINE bits, comparator bits 3
+           to 0; CALC falls on edge 6
+7 to 74    first pass over crossings 0 to 15: one wait cycle, then bits 3 to
+           1 (crossings 0 to 11) or bits 3 to 0 (crossings 12 to 15)
+75 to 98   second pass over crossings 0 to 11: one wait cycle, then bit 0.
+           CAL and DEC fall on edge 98 and the mux returns to the input
+99         DONE rises, the hold from this edge on holds the input
+========== ================================================================
+
+A decision keeps its bit when FINE is high, and for a pair whose output falls
+through the crossing (pairs 1 and 3) when FINE is low. Crossings 12 to 15 have
+no neighbour trimmed after them, so they take all four bits in the first pass.
+The comparator codes leave on CTRIM[4r+3:4r] for comparator r. While CALC is
+high, clkgen holds EQ, so each comparator sees the folders' own common mode.

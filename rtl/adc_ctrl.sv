@@ -1,12 +1,13 @@
 // Calibration controller, fine encoder and coarse-fine alignment of the converter.
-// After reset every trim code is 1000 and the controller walks the sixteen crossings:
-// it selects a crossing's tap pair, waits one cycle for the sample-and-hold to take the
-// new taps, then makes four decisions MSB first on the fine comparator at that folder's
-// own output, with DEC asserted so that the search lands on the code nearest the tap.
-// Conversion runs all the time: the fine and coarse bits are registered a cycle after
-// their sample and encoded into DOUT a cycle later, saturating at 0 and 63. Two range
-// comparators past either end force the saturation where the fine position repeats.
-// Reset is synchronous, so the clock must run while RST_N is low.
+// After reset every code is 1000. CALC first ties each fine comparator's gates together
+// while the folders are held equalized, and four decisions on every FINE bit at once set
+// the sixteen comparator trims. The pair search then runs in two passes over the crossings
+// (select the tap pair, wait a cycle, decide MSB first with DEC asserted): three bits for
+// crossings 0 to 11 and all four for 12 to 15, then the last bit of 0 to 11, so that no
+// neighbour moves a crossing after its last decision. DONE rises 99 cycles after reset
+// release, one cycle after CAL falls. Conversion runs all the time: the fine and coarse
+// bits are registered a cycle after their sample and encoded into DOUT a cycle later,
+// saturating at 0 and 63. Reset is synchronous, so the clock must run while RST_N is low.
 
 `timescale 1ns / 1ps
 
@@ -18,58 +19,124 @@ module adc_ctrl (
     output logic [5:0]  dout,
     output logic        done,
     output logic        cal,
+    output logic        calc,
     output logic [15:0] sel,
     output logic        dec,
-    output logic [63:0] trim
+    output logic [63:0] trim,
+    output logic [63:0] ctrim
 );
 
     localparam logic [3:0] MID_CODE = 4'b1000;
 
-    // calibration sequence
-    logic [3:0] crossing;
-    logic [2:0] phase;
+    typedef enum logic [2:0] {START, SETTLE, COMPARATORS, FIRST_PASS, SECOND_PASS, FINISH, IDLE} stage_t;
 
+    stage_t     stage;
+    logic [3:0] crossing;
+    logic [2:0] step;
+
+    // The vectors are rewritten through masks because Icarus under d_cosim hangs on an
+    // indexed nonblocking write.
+
+    // comparator trims, all sixteen at once
+    wire [3:0] comparator_bit  = 4'b1000 >> step[1:0];
+    wire       comparator_last = step[1:0] == 2'd3;
+    wire [63:0] ctrim_next;
+
+    for (genvar r = 0; r < 16; r++) begin : comparator_search
+        wire [3:0] code = ctrim[4*r +: 4];
+        wire [3:0] kept = fine[r] ? code : code & ~comparator_bit;
+        assign ctrim_next[4*r +: 4] = comparator_last ? kept : kept | (comparator_bit >> 1);
+    end
+
+    // pair trims, one crossing at a time
     wire [3:0] fine_index = {crossing[1:0], 2'b10};
     wire       falling    = crossing[2];
     wire       raise      = fine[fine_index] ^ falling;
     wire [5:0] trim_base  = {crossing, 2'b00};
     wire [3:0] code       = 4'(trim >> trim_base);
+    wire [2:0] decisions  = crossing >= 4'd12 ? 3'd4 : 3'd3;
 
-    // Decide the bit under test and set the next one. The vector is rewritten
-    // through a mask because Icarus under d_cosim hangs on an indexed
-    // nonblocking write.
-    wire [3:0] decided    = 4'b1000 >> (phase - 3'd1);
+    wire [3:0] decided    = stage == SECOND_PASS ? 4'b0001 : 4'b1000 >> (step - 3'd1);
+    wire       last       = stage == SECOND_PASS || step == 3'd4;
     wire [3:0] kept       = raise ? code : code & ~decided;
-    wire [3:0] next_code  = (phase == 3'd4) ? kept : kept | (decided >> 1);
+    wire [3:0] next_code  = last ? kept : kept | (decided >> 1);
     wire [63:0] trim_next = (trim & ~(64'hF << trim_base)) | (64'(next_code) << trim_base);
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
+            stage    <= START;
             crossing <= '0;
-            phase    <= '0;
+            step     <= '0;
             cal      <= 1'b1;
+            calc     <= 1'b0;
             done     <= 1'b0;
             dec      <= 1'b1;
             sel      <= 16'h0001;
             trim     <= {16{MID_CODE}};
-        end else if (cal) begin
-            if (phase == 3'd0) begin
-                phase <= 3'd1;
-            end else begin
-                trim <= trim_next;
-                if (phase == 3'd4) begin
-                    phase    <= 3'd0;
-                    crossing <= crossing + 4'd1;
-                    sel      <= {sel[14:0], 1'b0};
-                    if (crossing == 4'd15) begin
-                        cal  <= 1'b0;
-                        dec  <= 1'b0;
-                        done <= 1'b1;
-                    end
-                end else begin
-                    phase <= phase + 3'd1;
+            ctrim    <= {16{MID_CODE}};
+        end else begin
+            case (stage)
+                START: begin
+                    calc  <= 1'b1;
+                    stage <= SETTLE;
                 end
-            end
+
+                SETTLE:
+                    stage <= COMPARATORS;
+
+                COMPARATORS: begin
+                    ctrim <= ctrim_next;
+                    if (comparator_last) begin
+                        calc  <= 1'b0;
+                        step  <= '0;
+                        stage <= FIRST_PASS;
+                    end else begin
+                        step <= step + 3'd1;
+                    end
+                end
+
+                FIRST_PASS: begin
+                    if (step == 3'd0) begin
+                        step <= 3'd1;
+                    end else begin
+                        trim <= trim_next;
+                        if (step == decisions) begin
+                            step     <= '0;
+                            crossing <= crossing + 4'd1;
+                            sel      <= {sel[14:0], sel[15]};
+                            if (crossing == 4'd15)
+                                stage <= SECOND_PASS;
+                        end else begin
+                            step <= step + 3'd1;
+                        end
+                    end
+                end
+
+                SECOND_PASS: begin
+                    if (step == 3'd0) begin
+                        step <= 3'd1;
+                    end else begin
+                        trim     <= trim_next;
+                        step     <= '0;
+                        crossing <= crossing + 4'd1;
+                        sel      <= {sel[14:0], 1'b0};
+                        if (crossing == 4'd11) begin
+                            cal   <= 1'b0;
+                            dec   <= 1'b0;
+                            sel   <= '0;
+                            stage <= FINISH;
+                        end
+                    end
+                end
+
+                // The hold that starts here is the first to hold the input again.
+                FINISH: begin
+                    done  <= 1'b1;
+                    stage <= IDLE;
+                end
+
+                default: ;
+            endcase
         end
     end
 

@@ -36,8 +36,9 @@ def core():
         "Rspeed speeds speed 1k",
         "",
         "* the converter",
-        f"Xcore inp inn vrefp vrefn ibias speed clk core_cal {_bus('core_sel', 16)} core_dec",
+        f"Xcore inp inn vrefp vrefn ibias speed clk core_cal {_bus('core_sel', 16)} core_dec core_calc",
         f"+ {_bus('core_trim', 64)}",
+        f"+ {_bus('core_ctrim', 64)}",
         f"+ {_bus('fine', 16)} {_bus('coarse', COARSE_BITS)} avdd 0 core",
         "",
         "* flip-flop inputs of the controller",
@@ -61,9 +62,11 @@ def controller():
         ".model to_capture dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n",
         f"Ain [{inputs}] [{digital}] to_logic",
         f"Actl [{digital}]",
-        f"+ [{_bus('ctl_sel', 16)} ctl_dec ctl_cal ctl_done {_bus('ctl_dout', 6)}",
+        f"+ [ctl_calc {_bus('ctl_sel', 16)} ctl_dec ctl_cal ctl_done {_bus('ctl_dout', 6)}",
         f"+ {' '.join(f'ctl_trim{bit}' for bit in range(63, 31, -1))}",
-        f"+ {' '.join(f'ctl_trim{bit}' for bit in range(31, -1, -1))}] adc_controller",
+        f"+ {' '.join(f'ctl_trim{bit}' for bit in range(31, -1, -1))}",
+        f"+ {' '.join(f'ctl_ctrim{bit}' for bit in range(63, 31, -1))}",
+        f"+ {' '.join(f'ctl_ctrim{bit}' for bit in range(31, -1, -1))}] adc_controller",
         f"Aout [{_bus('ctl_dout', 6)} ctl_done] [{_bus('dout', 6)} done] to_capture",
     ]
     return "\n".join(lines) + "\n"
@@ -72,22 +75,25 @@ def controller():
 def calibrating():
     """The controller drives the core's calibration nets."""
     lines = [HEADER, "* controller onto the core"]
-    digital = f"ctl_cal ctl_dec {_bus('ctl_sel', 16)} {_bus('ctl_trim', 64)}"
-    analog = f"core_cal core_dec {_bus('core_sel', 16)} {_bus('core_trim', 64)}"
+    digital = f"ctl_cal ctl_dec ctl_calc {_bus('ctl_sel', 16)} {_bus('ctl_trim', 64)}"
+    analog = f"core_cal core_dec core_calc {_bus('core_sel', 16)} {_bus('core_trim', 64)}"
     lines.append(f"Acal [{digital}]")
     lines.append(f"+ [{analog}] to_analog")
+    lines.append(f"Actrim [{_bus('ctl_ctrim', 64)}]")
+    lines.append(f"+ [{_bus('core_ctrim', 64)}] to_analog")
     return "\n".join(lines) + "\n"
 
 
 def fixed_trims(code=0b1000):
-    """Input switches on, every trim at one code."""
+    """Input switches on, CALC low, every pair and comparator trim at one code."""
     lines = [HEADER, "* calibration nets held by the bench", "Vlow low 0 0", "Vhigh high 0 {vdd}",
-             "Rcal low core_cal 1k", "Rdec low core_dec 1k"]
+             "Rcal low core_cal 1k", "Rdec low core_dec 1k", "Rcalc low core_calc 1k"]
     lines += [f"Rsel{bit} low core_sel{bit} 1k" for bit in range(16)]
-    for crossing in range(16):
-        for bit in range(4):
-            level = "high" if code >> bit & 1 else "low"
-            lines.append(f"Rtrim{4 * crossing + bit} {level} core_trim{4 * crossing + bit} 1k")
+    for name in ("trim", "ctrim"):
+        for index in range(16):
+            for bit in range(4):
+                level = "high" if code >> bit & 1 else "low"
+                lines.append(f"R{name}{4 * index + bit} {level} core_{name}{4 * index + bit} 1k")
     return "\n".join(lines) + "\n"
 
 

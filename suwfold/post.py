@@ -27,7 +27,10 @@ def convert(folder):
 
 def _calibration_cycles(names, data, schedule):
     """Clock cycles from the release of RST_N to the rise of DONE."""
-    done = data[:, capture.bit_columns(names, "done", 1)[0]]
+    columns = [column for column, name in enumerate(names) if name.lower() in ("done", "v(done)")]
+    if not columns:
+        raise capture.CaptureError("missing column: done")
+    done = data[:, columns[0]]
     high = done.max()
     if high < 0.5:
         raise capture.CaptureError("DONE never rose")

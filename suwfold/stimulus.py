@@ -128,7 +128,7 @@ def convert_schedule():
     return schedule
 
 
-def stair_schedule(calibration_cycles=88, speed_wait=1e-6):
+def stair_schedule(calibration_cycles=107, speed_wait=1e-6):
     """Calibration with the inputs at 0 V, fast staircase, SPEED low, slow staircase.
 
     The run starts from the settled operating point; the power-up case has its own
@@ -149,7 +149,7 @@ def stair_schedule(calibration_cycles=88, speed_wait=1e-6):
     return schedule
 
 
-def powerup_schedule(supply_ramp=100e-9, reset_wait=RESET_WAIT, calibration_cycles=88):
+def powerup_schedule(supply_ramp=100e-9, reset_wait=RESET_WAIT, calibration_cycles=107):
     """Supply ramp, RST_N released at the published wait, calibration with the inputs at 0 V."""
     schedule = Schedule(supply_ramp=supply_ramp, calibration_input=0.0)
     schedule.add_cycles(int(round((supply_ramp + reset_wait) / FAST_PERIOD)), FAST_PERIOD)

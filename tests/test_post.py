@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from suwfold import capture, post
+from suwfold import capture, post, stimulus
 
 CASES = Path(__file__).parent / "cases"
 
@@ -28,3 +28,29 @@ def test_unknown_bench_is_a_usage_error(capsys):
 def test_convert_without_output_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["convert"]) == 1
+
+
+def _done_capture(path, schedule, rise_edge):
+    """DOUT at zero and DONE rising 0.5 ns after the given clock edge, as the deck writes them."""
+    times = [0.0] + [edge + offset for edge in schedule.edges for offset in (0.1e-9, 3e-9)]
+    rise = schedule.edges[rise_edge] + 0.5e-9 if rise_edge < len(schedule.edges) else float("inf")
+    lines = ["time v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(done)"]
+    lines += [f"{time:.6e} 0 0 0 0 0 0 {1.8 if time >= rise else 0.0}" for time in times]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_calibration_cycles_count_from_reset_release(tmp_path):
+    schedule = stimulus.stair_schedule()
+    release_edge = schedule.edges.index(max(e for e in schedule.edges if e < schedule.events["reset_release"]))
+    for cycles in (99, 97):
+        _done_capture(tmp_path / "dout.txt", schedule, release_edge + cycles)
+        names, data = capture.read_wrdata(tmp_path / "dout.txt")
+        assert post._calibration_cycles(names, data, schedule) == cycles
+
+
+def test_done_that_never_rises_fails(tmp_path):
+    schedule = stimulus.stair_schedule()
+    _done_capture(tmp_path / "dout.txt", schedule, len(schedule.edges))
+    names, data = capture.read_wrdata(tmp_path / "dout.txt")
+    with pytest.raises(capture.CaptureError):
+        post._calibration_cycles(names, data, schedule)

@@ -1,14 +1,16 @@
 // The controller's ports packed into vectors for d_cosim. ivlng passes ports of at
 // most 32 bits correctly (wider ones come out word-swapped, and over 64 bits the run
-// hangs), so the trim codes leave in two halves.
+// hangs), so each set of trim codes leaves in two halves.
 
 `timescale 1ns / 1ps
 
 module adc_ctrl_cosim (
     input  logic [22:0] digital_in,
-    output logic [24:0] control_out,
+    output logic [25:0] control_out,
     output logic [31:0] trim_high,
-    output logic [31:0] trim_low
+    output logic [31:0] trim_low,
+    output logic [31:0] ctrim_high,
+    output logic [31:0] ctrim_low
 );
 
     adc_ctrl controller (
@@ -21,7 +23,9 @@ module adc_ctrl_cosim (
         .cal    (control_out[7]),
         .dec    (control_out[8]),
         .sel    (control_out[24:9]),
-        .trim   ({trim_high, trim_low})
+        .calc   (control_out[25]),
+        .trim   ({trim_high, trim_low}),
+        .ctrim  ({ctrim_high, ctrim_low})
     );
 
 endmodule
