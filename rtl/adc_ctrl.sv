@@ -1,13 +1,10 @@
 // Calibration controller, fine encoder and coarse-fine alignment of the converter.
-// After reset every code is 1000. CALC first ties each fine comparator's gates together
-// while the folders are held equalized, and four decisions on every FINE bit at once set
-// the sixteen comparator trims. The pair search then runs in two passes over the crossings
-// (select the tap pair, wait a cycle, decide MSB first with DEC asserted): three bits for
-// crossings 0 to 11 and all four for 12 to 15, then the last bit of 0 to 11, so that no
-// neighbour moves a crossing after its last decision. DONE rises 99 cycles after reset
-// release, one cycle after CAL falls. Conversion runs all the time: the fine and coarse
-// bits are registered a cycle after their sample and encoded into DOUT a cycle later,
-// saturating at 0 and 63. Reset is synchronous, so the clock must run while RST_N is low.
+// After reset CALC ties every fine comparator's gates together and four decisions set
+// all sixteen comparator trims at once. The pair search then selects each crossing's
+// taps, waits a cycle and decides MSB first with DEC asserted, in two passes (three bits
+// for crossings 0 to 11 and four for 12 to 15, then the last bit of 0 to 11), and DONE
+// rises 99 cycles after reset release. Conversion runs all the time, with DOUT two
+// cycles after its sample; reset is synchronous, so the clock must run while RST_N is low.
 
 `timescale 1ns / 1ps
 
