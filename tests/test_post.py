@@ -30,28 +30,36 @@ def test_convert_without_output_fails(tmp_path, monkeypatch):
     assert post.main(["convert"]) == 1
 
 
-def write_done_capture(path, rise):
-    """A wrdata file as the stair deck writes it: DOUT bits low, DONE rising at RISE."""
-    names = ["time"] + [f"v(dout{bit})" for bit in range(6)] + ["v(done)"]
-    rows = [[0.0] + [0.0] * 7, [rise - 0.5e-9] + [0.0] * 7,
-            [rise + 0.5e-9] + [0.0] * 6 + [1.8], [rise + 5e-9] + [0.0] * 6 + [1.8]]
-    path.write_text(" ".join(names) + "\n"
-                    + "".join(" ".join(f"{value:.6e}" for value in row) + "\n" for row in rows))
+def _done_capture(path, schedule, rise_edge):
+    """DOUT at zero and DONE rising 0.5 ns after the given clock edge, as the deck writes them."""
+    times = [0.0] + [edge + offset for edge in schedule.edges for offset in (0.1e-9, 3e-9)]
+    rise = schedule.edges[rise_edge] + 0.5e-9 if rise_edge < len(schedule.edges) else float("inf")
+    lines = ["time v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(done)"]
+    lines += [f"{time:.6e} 0 0 0 0 0 0 {1.8 if time >= rise else 0.0}" for time in times]
+    path.write_text("\n".join(lines) + "\n")
 
 
-def test_calibration_cycles_read_from_done(tmp_path):
+def test_calibration_cycles_count_from_reset_release(tmp_path):
     schedule = stimulus.stair_schedule()
-    release = schedule.events["reset_release"]
-    # the 99th clock edge after the release, half way up the bridge's 1 ns edge
-    rise = release + 98.5 * stimulus.FAST_PERIOD + 0.5e-9
-    write_done_capture(tmp_path / "dout.txt", rise)
+    release_edge = schedule.edges.index(max(e for e in schedule.edges if e < schedule.events["reset_release"]))
+    for cycles in (99, 97):
+        _done_capture(tmp_path / "dout.txt", schedule, release_edge + cycles)
+        names, data = capture.read_wrdata(tmp_path / "dout.txt")
+        assert post._calibration_cycles(names, data, schedule) == cycles
+
+
+def test_done_that_never_rises_fails(tmp_path):
+    schedule = stimulus.stair_schedule()
+    _done_capture(tmp_path / "dout.txt", schedule, len(schedule.edges))
     names, data = capture.read_wrdata(tmp_path / "dout.txt")
-    assert post._calibration_cycles(names, data, schedule) == 99
+    with pytest.raises(capture.CaptureError):
+        post._calibration_cycles(names, data, schedule)
 
 
 def test_capture_without_done_fails(tmp_path):
     schedule = stimulus.stair_schedule()
-    write_done_capture(tmp_path / "dout.txt", 1e-7)
+    release_edge = schedule.edges.index(max(e for e in schedule.edges if e < schedule.events["reset_release"]))
+    _done_capture(tmp_path / "dout.txt", schedule, release_edge + 99)
     text = (tmp_path / "dout.txt").read_text().replace("v(done)", "v(dane)")
     (tmp_path / "dout.txt").write_text(text)
     names, data = capture.read_wrdata(tmp_path / "dout.txt")
