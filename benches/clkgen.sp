@@ -55,50 +55,50 @@ Rstp stp fp 300
 Rstn stn fn 300
 
 * fine comparators
-Xf0 inpf innf stbf q0 qb0 vdd 0 comp
-Xf1 fp fn stbf q1 qb1 vdd 0 comp
-Xf2 fp fn stbf q2 qb2 vdd 0 comp
-Xf3 fp fn stbf q3 qb3 vdd 0 comp
-Xf4 fp fn stbf q4 qb4 vdd 0 comp
-Xf5 fp fn stbf q5 qb5 vdd 0 comp
-Xf6 fp fn stbf q6 qb6 vdd 0 comp
-Xf7 fp fn stbf q7 qb7 vdd 0 comp
-Xf8 fp fn stbf q8 qb8 vdd 0 comp
-Xf9 fp fn stbf q9 qb9 vdd 0 comp
-Xf10 fp fn stbf q10 qb10 vdd 0 comp
-Xf11 fp fn stbf q11 qb11 vdd 0 comp
-Xf12 fp fn stbf q12 qb12 vdd 0 comp
-Xf13 fp fn stbf q13 qb13 vdd 0 comp
-Xf14 fp fn stbf q14 qb14 vdd 0 comp
-Xf15 fp fn stbf q15 qb15 vdd 0 comp
-Xsf0 inps inns sstbf sq0 sqb0 vdd 0 comp
-Xsf1 fp fn sstbf sq1 sqb1 vdd 0 comp
-Xsf2 fp fn sstbf sq2 sqb2 vdd 0 comp
-Xsf3 fp fn sstbf sq3 sqb3 vdd 0 comp
-Xsf4 fp fn sstbf sq4 sqb4 vdd 0 comp
-Xsf5 fp fn sstbf sq5 sqb5 vdd 0 comp
-Xsf6 fp fn sstbf sq6 sqb6 vdd 0 comp
-Xsf7 fp fn sstbf sq7 sqb7 vdd 0 comp
-Xsf8 fp fn sstbf sq8 sqb8 vdd 0 comp
-Xsf9 fp fn sstbf sq9 sqb9 vdd 0 comp
-Xsf10 fp fn sstbf sq10 sqb10 vdd 0 comp
-Xsf11 fp fn sstbf sq11 sqb11 vdd 0 comp
-Xsf12 fp fn sstbf sq12 sqb12 vdd 0 comp
-Xsf13 fp fn sstbf sq13 sqb13 vdd 0 comp
-Xsf14 fp fn sstbf sq14 sqb14 vdd 0 comp
-Xsf15 fp fn sstbf sq15 sqb15 vdd 0 comp
+Xf0 inpf innf stbf vdd 0 0 0 0 q0 qb0 vdd 0 comp
+Xf1 fp fn stbf vdd 0 0 0 0 q1 qb1 vdd 0 comp
+Xf2 fp fn stbf vdd 0 0 0 0 q2 qb2 vdd 0 comp
+Xf3 fp fn stbf vdd 0 0 0 0 q3 qb3 vdd 0 comp
+Xf4 fp fn stbf vdd 0 0 0 0 q4 qb4 vdd 0 comp
+Xf5 fp fn stbf vdd 0 0 0 0 q5 qb5 vdd 0 comp
+Xf6 fp fn stbf vdd 0 0 0 0 q6 qb6 vdd 0 comp
+Xf7 fp fn stbf vdd 0 0 0 0 q7 qb7 vdd 0 comp
+Xf8 fp fn stbf vdd 0 0 0 0 q8 qb8 vdd 0 comp
+Xf9 fp fn stbf vdd 0 0 0 0 q9 qb9 vdd 0 comp
+Xf10 fp fn stbf vdd 0 0 0 0 q10 qb10 vdd 0 comp
+Xf11 fp fn stbf vdd 0 0 0 0 q11 qb11 vdd 0 comp
+Xf12 fp fn stbf vdd 0 0 0 0 q12 qb12 vdd 0 comp
+Xf13 fp fn stbf vdd 0 0 0 0 q13 qb13 vdd 0 comp
+Xf14 fp fn stbf vdd 0 0 0 0 q14 qb14 vdd 0 comp
+Xf15 fp fn stbf vdd 0 0 0 0 q15 qb15 vdd 0 comp
+Xsf0 inps inns sstbf vdd 0 0 0 0 sq0 sqb0 vdd 0 comp
+Xsf1 fp fn sstbf vdd 0 0 0 0 sq1 sqb1 vdd 0 comp
+Xsf2 fp fn sstbf vdd 0 0 0 0 sq2 sqb2 vdd 0 comp
+Xsf3 fp fn sstbf vdd 0 0 0 0 sq3 sqb3 vdd 0 comp
+Xsf4 fp fn sstbf vdd 0 0 0 0 sq4 sqb4 vdd 0 comp
+Xsf5 fp fn sstbf vdd 0 0 0 0 sq5 sqb5 vdd 0 comp
+Xsf6 fp fn sstbf vdd 0 0 0 0 sq6 sqb6 vdd 0 comp
+Xsf7 fp fn sstbf vdd 0 0 0 0 sq7 sqb7 vdd 0 comp
+Xsf8 fp fn sstbf vdd 0 0 0 0 sq8 sqb8 vdd 0 comp
+Xsf9 fp fn sstbf vdd 0 0 0 0 sq9 sqb9 vdd 0 comp
+Xsf10 fp fn sstbf vdd 0 0 0 0 sq10 sqb10 vdd 0 comp
+Xsf11 fp fn sstbf vdd 0 0 0 0 sq11 sqb11 vdd 0 comp
+Xsf12 fp fn sstbf vdd 0 0 0 0 sq12 sqb12 vdd 0 comp
+Xsf13 fp fn sstbf vdd 0 0 0 0 sq13 sqb13 vdd 0 comp
+Xsf14 fp fn sstbf vdd 0 0 0 0 sq14 sqb14 vdd 0 comp
+Xsf15 fp fn sstbf vdd 0 0 0 0 sq15 sqb15 vdd 0 comp
 
 * coarse and range comparators
-Xc0 fp fn stbc r0 rb0 vdd 0 comp
-Xc1 fp fn stbc r1 rb1 vdd 0 comp
-Xc2 fp fn stbc r2 rb2 vdd 0 comp
-Xc3 fp fn stbc r3 rb3 vdd 0 comp
-Xc4 fp fn stbc r4 rb4 vdd 0 comp
-Xsc0 fp fn sstbc sr0 srb0 vdd 0 comp
-Xsc1 fp fn sstbc sr1 srb1 vdd 0 comp
-Xsc2 fp fn sstbc sr2 srb2 vdd 0 comp
-Xsc3 fp fn sstbc sr3 srb3 vdd 0 comp
-Xsc4 fp fn sstbc sr4 srb4 vdd 0 comp
+Xc0 fp fn stbc vdd 0 0 0 0 r0 rb0 vdd 0 comp
+Xc1 fp fn stbc vdd 0 0 0 0 r1 rb1 vdd 0 comp
+Xc2 fp fn stbc vdd 0 0 0 0 r2 rb2 vdd 0 comp
+Xc3 fp fn stbc vdd 0 0 0 0 r3 rb3 vdd 0 comp
+Xc4 fp fn stbc vdd 0 0 0 0 r4 rb4 vdd 0 comp
+Xsc0 fp fn sstbc vdd 0 0 0 0 sr0 srb0 vdd 0 comp
+Xsc1 fp fn sstbc vdd 0 0 0 0 sr1 srb1 vdd 0 comp
+Xsc2 fp fn sstbc vdd 0 0 0 0 sr2 srb2 vdd 0 comp
+Xsc3 fp fn sstbc vdd 0 0 0 0 sr3 srb3 vdd 0 comp
+Xsc4 fp fn sstbc vdd 0 0 0 0 sr4 srb4 vdd 0 comp
 
 .control
 set num_threads=1

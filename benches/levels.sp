@@ -76,7 +76,7 @@ Rsel15 sel15_src sel15 1k
 * sampling phases from the clock generator, 160 MS/s
 Vclk clk_src 0 PULSE(0 {vdd} 2n 60p 60p 3.065n 6.25n)
 Rclk clk_src clk 50
-Xclkgen clk trk trke stbf stbc eq VDD 0 clkgen
+Xclkgen clk speed 0 trk trke stbf stbc eq VDD 0 clkgen
 * the fine comparators' strobe inputs
 Cstbf stbf 0 300f
 * the folders' equalizer gates
