@@ -22,12 +22,13 @@ Ports
 Cell    Ports (then VDD VSS)                             Notes
 ======= ================================================ =============================================
 mux     INP INN TP[15:0] TN[15:0] CAL SEL[15:0] OUTP     CAL low: OUTP = INP, OUTN = INN. CAL high:
-        OUTN                                             OUTP = TP[n], OUTN = TN[n] for the SEL[n] high
+        OUTN                                             OUTP = TP[n], OUTN = TN[n] for the SEL[n] high;
+                                                         SEL must be all low while CAL is low
 th      INP INN TRK TRKE VB OP ON                        OP, ON are the follower sources; the strings
                                                          are their load
 shift   OP ON, taps P0 to P92 in steps of 4, P30 P46     two strings of 92 half-LSB segments, each to
-        P62, the same N taps, NS NC SPEED                a cascoded NS sink; SPEED high adds an
-                                                         unloaded drive string beside each
+        P62, the same N taps, NS NC SPEED                a cascoded NS sink of 450 uA; SPEED high adds
+                                                         an unloaded drive string beside each
 ladder  VREFP VREFN TP[15:0]                             TP[n] is tap 2 + 4n of 64, counted from VREFN
 fold    GP[6:0] GN[6:0] OUTP OUTN TRIM[15:0] DEC SPEED   trimmed pair j (0 to 3) has gates GP[j],
         EQ NT NU NL                                      GN[j] and the code TRIM[4j+3:4j]; EQ high
@@ -37,7 +38,9 @@ interp  F[7:0] Y[31:0] SPEED                             F[2f] = OUTP of folder 
 comp    INP INN STB CT[3:0] CALC Q QB                    Q high when INP > INN at the rising STB;
                                                          CT is the offset trim code, CALC high ties
                                                          both gates to INP
-bias    VREFP VREFN IBIAS SPEED NS NC NT NU NL VB
+bias    VREFP VREFN IBIAS SPEED NS NC NT NU NL VB        LOOPO is the V/I loop's OTA output and LOOPI
+        LOOPO LOOPI                                      the mirror gate; core joins them, the
+                                                         stability bench opens them
 clkgen  CLK SPEED CALC TRK TRKE STBF STBC EQ             CALC high holds EQ high
 ======= ================================================ =============================================
 
@@ -57,11 +60,11 @@ separate instances wherever two currents must mismatch independently.
 Line  Unit device                       Fast        Slow        Source
 ===== ================================= =========== =========== =========================
 NS    nfet_01v8, W = 5 um, L = 1 um     25 uA       25 uA       V/I loop (reference span)
-NC    cascode gate of the NS sinks      about 1.05 V            V/I loop (reference span)
+NC    cascode gate of the NS sinks      1.05 V      1.05 V      V/I loop (reference span)
 NT    nfet_01v8, W = 8 um, L = 4 um     5 uA        1.25 uA     IBIAS
 NU    nfet_01v8, W = 1 um, L = 4 um     1 uA        0.25 uA     V/I loop (reference span)
 NL    pfet_01v8, W = 2 um, L = 1 um     5 uA        1.25 uA     IBIAS
-VB    follower-side plate level         about 1.14 V            bias cell, low impedance
+VB    follower-side plate level         1.25 V      1.25 V      bias cell, low impedance
 ===== ================================= =========== =========== =========================
 
 SPEED high is fast mode (160 MS/s), SPEED low slow mode (40 MS/s). It is

@@ -42,6 +42,8 @@ def _calibrated_run(folder, schedule):
     figures = {"cal_cycles": _calibration_cycles(names, data, schedule)}
     trims = _trim_codes(Path(folder) / "run.log")
     print("trim codes by crossing: " + " ".join(str(code) for code in trims))
+    comparators = _trim_codes(Path(folder) / "run.log", "comparator trim bits ")
+    print("comparator trim codes: " + " ".join(str(code) for code in comparators))
     return names, data, figures
 
 
@@ -113,13 +115,13 @@ def cost(folder):
     return figures
 
 
-def _trim_codes(path):
-    """The sixteen trim codes from the 'trim bits' lines that the deck echoes into its log."""
+def _trim_codes(path, label="trim bits "):
+    """Sixteen 4-bit codes from the four lines that the deck echoes into its log under LABEL."""
     if not path.is_file():
         raise capture.CaptureError(f"{path}: no such file")
     groups = {}
     for line in path.read_text().splitlines():
-        if line.startswith("trim bits "):
+        if line.startswith(label):
             head, _, values = line.partition(":")
             try:
                 groups[int(head.split()[-1])] = [float(value) for value in values.split()]

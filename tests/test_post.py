@@ -65,3 +65,23 @@ def test_capture_without_done_fails(tmp_path):
     names, data = capture.read_wrdata(tmp_path / "dout.txt")
     with pytest.raises(capture.CaptureError):
         post._calibration_cycles(names, data, schedule)
+
+
+
+def _code_lines(label, codes):
+    """Four lines of sixteen bit levels, as the stair deck echoes a 64-bit trim bus."""
+    bits = [1.8 if codes[index // 4] >> (index % 4) & 1 else 0.0 for index in range(64)]
+    return "".join(f"{label}{line}: " + " ".join(f"{value:g}" for value in bits[16 * line:16 * line + 16]) + "\n"
+                   for line in range(4))
+
+
+def test_comparator_codes_read_apart_from_pair_codes(tmp_path):
+    pairs = list(range(16))
+    comparators = [15 - code for code in pairs]
+    log = tmp_path / "run.log"
+    log.write_text(_code_lines("trim bits ", pairs) + _code_lines("comparator trim bits ", comparators))
+    assert post._trim_codes(log) == pairs
+    assert post._trim_codes(log, "comparator trim bits ") == comparators
+    log.write_text(_code_lines("trim bits ", pairs))
+    with pytest.raises(capture.CaptureError):
+        post._trim_codes(log, "comparator trim bits ")

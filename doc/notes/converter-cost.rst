@@ -39,3 +39,14 @@ of them join CI. The cycle itself has to get cheaper, and that means fewer
 devices: the kit's FETs bring five internal nodes each, and the core has about
 1,560 FET instances (600 in the four folders, 483 in the 21 comparators, 236
 in the mux, 104 in the strings' cell, 80 in the clock generator).
+
+The mux now has 108. Its tap switches' PMOS wells sit at VDD instead of being
+switched between the tap and VDD (neither side of a tap switch rises above
+VDD), and SEL drives the tap switches through one inverter instead of a NAND
+with CAL, since the controller holds SEL low outside calibration. In the
+levels bench at tt the calibration path's crossing error at the end taps rose
+from 3.01 to 3.28 mV (crossing 0) and from 2.61 to 2.88 mV (crossing 15), and
+the mux rows stay met. The drive strings' segments are merged between their
+links (46 resistors instead of 184). The comparators' offset trim adds 23
+FETs to each of the 21 comparators, 483 in all, and the clock generator lost
+21, so the core now has about 1,890 FET instances, a fifth more than before.
