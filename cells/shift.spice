@@ -370,8 +370,11 @@ XMcasdn dn92 ncd sinkdn VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.
 XMsinkdn sinkdn NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=18 m=18
 
 * drive strings' cascode gate
-* 1/0.15 switches: the line carries only gate charge, and SPEED is static
+* 1/0.15 and 2/0.15 switches: the line carries only gate charge, and SPEED is static.
+* A transmission gate, because NC sits near 1.05 V and the NMOS alone is in weak
+* inversion at ss_cold, where it left ncd floating.
 XMncs NC SPEED ncd VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMncsp NC speedb ncd VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMncr ncd speedb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads, larger on the taps that reach the folders and comparators
