@@ -3,16 +3,15 @@
 * The decks step a transient from one DC state to the next instead of running dc sweeps.
 * signoff runs ngspice in HSPICE compatibility, where a dc sweep solves every point from
 * scratch, and the bias loop then needs true gmin stepping at every point (about 15 s).
-* Gear steps of 1 us are long against every time constant, so two of them settle an
-* input step of a few millivolts to about a microvolt, where a trapezoidal step would
-* ring. Device bypass saves a quarter of the time and leaves a jitter of about 10 uV
-* at the folder outputs.
-.option method=gear trtol=1e6 bypass=1
+* Gear steps are long against every time constant, so a state of 1 us settles an input
+* step to about a microvolt, where a trapezoidal step would ring.
+* Device bypass is off: with it the operating point at ss_cold left the string step 7 %
+* off and NU still moving. Source stepping finds the operating point in about half the
+* iterations of gmin stepping at ss_cold.
+* No .ic or .nodeset: ngspice applies them again at every resume, and at ss_cold each
+* DC state then cost about 250 Newton iterations instead of 8.
+.option method=gear trtol=1e6 bypass=0 gminsteps=0
 .csparam vh = {vdd}
-
-* rough tt levels of the bias lines and the loop's compensation node, to shorten the
-* start from rest
-.ic v(xbias.loop_g)=0.77 v(vb)=0.88 v(ns)=0.78 v(nc)=0.96 v(nt)=0.71 v(nu)=0.73 v(nl)=0.57
 
 Vdd vdd 0 {vdd}
 
@@ -24,13 +23,19 @@ Rrefn vrefn_src vrefn 2
 Iibias 0 ibias 10u
 Ribias ibias 0 1meg
 
-* string tops in place of the followers, OP - ON set by vin
-Vcm cm 0 1.25
+* held follower gates, VB -+ vin/2
+* The hold puts each follower gate at VB plus or minus half the held difference, so
+* the bench drives the gates from the bias cell's own VB through the 250 ohm of the
+* VB switches. OP and ON then sit where the th followers put them at each corner.
 Vin vin 0 0
-Eop op_src cm vin 0 0.5
-Eon on_src cm vin 0 -0.5
-Rop op_src op 50
-Ron on_src on 50
+Egp gp_src vb vin 0 0.5
+Egn gn_src vb vin 0 -0.5
+Rgp gp_src gate_p 250
+Rgn gn_src gate_n 250
+
+* th followers, the same devices as in the th cell
+XMfp vdd gate_p op op sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=12 m=12
+XMfn vdd gate_n on on sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=12 m=12
 
 * static controls
 Vspeed speed_src 0 {vdd}
@@ -173,6 +178,19 @@ V0c15 t0c15 0 0
 R0c15 t0c15 b0c15 1k
 
 Xbias vrefp vrefn ibias speed ns nc nt nu nl vb vdd 0 bias
+
+* I_u and R_s of the fold cell at this corner and mode, for eta
+* Copies of sixteen DAC units (64 NU units, so that a sample's draw is small) and of a
+* pair's degeneration, with their ends held near a pair's tail level. They load NU with
+* gates only.
+XUrep du nu 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64
+Vdu du 0 0.25
+XRSPrep rsa rsb sky130_fd_pr__res_generic_po W=1 L=4.05
+XRSXrep rsb rsc sky130_fd_pr__res_generic_po W=1 L=25.9
+XRSNrep rsc rsd sky130_fd_pr__res_generic_po W=1 L=4.05
+XSSrep rsb speed rsc 0 sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+Vrsa rsa 0 0.26
+Vrsd rsd 0 0.25
 Xshift op on p0 p4 p8 p12 p16 p20 p24 p28 p32 p36 p40 p44 p48 p52 p56 p60 p64 p68 p72 p76 p80 p84 p88 p92 p30 p46 p62
 + n0 n4 n8 n12 n16 n20 n24 n28 n32 n36 n40 n44 n48 n52 n56 n60 n64 n68 n72 n76 n80 n84 n88 n92 n30 n46 n62 ns nc speed vdd 0 shift
 
