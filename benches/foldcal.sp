@@ -22,14 +22,18 @@ let mids = vector(16)
 let trimmed = vector(16)
 let slow = vector(16)
 let vtap = vector(16)
+let applied = vector(16)*0 + 8
+let pending = 0
+let atbreak = 0
+let off = 0
 
 * operating point, then wait for NU to hold still
-* Two kinds of DC state. After a change of vin alone, one gear step of about 1 us
-* settles the strings and folders, so such a state stops on v(clock) and sets no
-* breakpoint. A control line changes only on a breakpoint, with another 1 ns later:
-* the steps then start at 0.1 ns while the switches move. Taken in one long step, a
-* trim switch that turns off failed Newton until the step was cut to 0.2 ns, about
-* 300 iterations a decision at ss_cold.
+* Two kinds of DC state. After a change of vin alone, two gear steps of 1 us settle
+* the strings and folders, so such a state stops on v(clock) and sets no breakpoint,
+* nor does a trim switch that only turns on. Any other control change is
+* made on a breakpoint with another 1 ns later, so the steps start at 0.1 ns while
+* the switches move. Taken in one long step, a trim switch that turns off failed
+* Newton until the step was cut to 0.2 ns, about 300 iterations a decision at ss_cold.
 stop when time ge 1u
 tran 1u 1 0 1u
 let t = 1u
@@ -88,10 +92,7 @@ resume
 foreach phase 0 1 2
 
   if $phase = 1
-    let t = time[length(time) - 1] + 10n
-    delete all
-    stop when time ge $&t
-    resume
+    let atbreak = 0
 
 * split search, DEC high throughout
 * First pass in crossing order: three decisions, four for crossings 12 to 15, which
@@ -117,6 +118,26 @@ foreach phase 0 1 2
       let decision = 0
       let retries = 0
       while decision < decisions
+* a bit that turns off goes in on a breakpoint
+        let off = 0
+        let b = 8
+        while b > 0.75
+          if floor(applied[$n]/b) - 2*floor(applied[$n]/(2*b)) > floor(code/b) - 2*floor(code/(2*b))
+            let off = 1
+          end
+          let b = b/2
+        end
+        if (off = 1) and (atbreak = 0)
+          let t = time[length(time) - 1] + 10n
+          delete all
+          stop when time ge $&t
+          resume
+          let atbreak = 1
+        end
+        if off = 1
+          let pending = 1
+        end
+        let applied[$n] = code
 let bit = vh*(floor(code/8) - 2*floor(code/16))
 alter v3c$n dc = $&bit
 let bit = vh*(floor(code/4) - 2*floor(code/8))
@@ -125,14 +146,24 @@ let bit = vh*(floor(code/2) - 2*floor(code/4))
 alter v1c$n dc = $&bit
 let bit = vh*(code - 2*floor(code/2))
 alter v0c$n dc = $&bit
-        let t = time[length(time) - 1] + 1n
-        delete all
-        stop when time ge $&t
-        resume
-        let t = t + 200n
-        delete all
-        stop when time ge $&t
-        resume
+        if pending = 1
+          let t = time[length(time) - 1] + 1n
+          delete all
+          stop when time ge $&t
+          resume
+          let t = t + 1u
+          delete all
+          stop when time ge $&t
+          resume
+          let atbreak = 1
+        else
+          let t = time[length(time) - 1] + 1.5u
+          delete all
+          stop when v(clock) > $&t
+          resume
+          let atbreak = 0
+        end
+        let pending = 0
         let last = length(time) - 1
 
 * the tap estimate from the pre-trim pass can be off by a few hundred microvolts, so
@@ -158,6 +189,25 @@ alter v0c$n dc = $&bit
       end
 
 * the code as decided, with the trial LSB of the first twelve
+      let off = 0
+      let b = 8
+      while b > 0.75
+        if floor(applied[$n]/b) - 2*floor(applied[$n]/(2*b)) > floor(code/b) - 2*floor(code/(2*b))
+          let off = 1
+        end
+        let b = b/2
+      end
+      if (off = 1) and (atbreak = 0)
+        let t = time[length(time) - 1] + 10n
+        delete all
+        stop when time ge $&t
+        resume
+        let atbreak = 1
+      end
+      if off = 1
+        let pending = 1
+      end
+      let applied[$n] = code
 let bit = vh*(floor(code/8) - 2*floor(code/16))
 alter v3c$n dc = $&bit
 let bit = vh*(floor(code/4) - 2*floor(code/8))
@@ -180,23 +230,48 @@ alter v0c$n dc = $&bit
       set yn = "$&yi"
       let xv = vtap[$n]
       alter vin dc = $&xv
-      let t = time[length(time) - 1] + 1n
-      delete all
-      stop when time ge $&t
-      resume
-      let t = t + 200n
-      delete all
-      stop when time ge $&t
-      resume
+      if pending = 1
+        let t = time[length(time) - 1] + 1n
+        delete all
+        stop when time ge $&t
+        resume
+        let t = t + 1u
+        delete all
+        stop when time ge $&t
+        resume
+        let atbreak = 1
+      else
+        let t = time[length(time) - 1] + 1.5u
+        delete all
+        stop when v(clock) > $&t
+        resume
+        let atbreak = 0
+      end
+      let pending = 0
       let last = length(time) - 1
       let dd = sg*(v(y$yp)[last] - v(y$yn)[last])
       if dd < 0
         let code = codes[$n] - 1
         let codes[$n] = code
+        if atbreak = 0
+          let t = time[length(time) - 1] + 10n
+          delete all
+          stop when time ge $&t
+          resume
+          let atbreak = 1
+        end
+        let pending = 1
+        let applied[$n] = code
         alter v0c$n dc = 0
       end
     end
 
+    if atbreak = 0
+      let t = time[length(time) - 1] + 10n
+      delete all
+      stop when time ge $&t
+      resume
+    end
     alter vdec dc = 0
     let t = time[length(time) - 1] + 1n
     delete all
@@ -234,7 +309,7 @@ alter v0c$n dc = $&bit
     let settled = 0
     let waits = 0
     while (settled = 0) and (waits < 10)
-      let t = time[length(time) - 1] + 0.5u
+      let t = time[length(time) - 1] + 1.5u
       delete all
       stop when v(clock) > $&t
       resume
@@ -275,7 +350,7 @@ alter v0c$n dc = $&bit
     let found = 0
     while iter < 8
       alter vin dc = $&xb
-      let t = time[length(time) - 1] + 0.5u
+      let t = time[length(time) - 1] + 1.5u
       delete all
       stop when v(clock) > $&t
       resume

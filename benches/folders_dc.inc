@@ -3,8 +3,9 @@
 * The decks step a transient from one DC state to the next instead of running dc sweeps.
 * signoff runs ngspice in HSPICE compatibility, where a dc sweep solves every point from
 * scratch, and the bias loop then needs true gmin stepping at every point (about 15 s).
-* Gear steps are long against every time constant, so a state of 1 us settles an input
-* step to about a microvolt, where a trapezoidal step would ring.
+* Gear steps of 1 us are long against every time constant, so two of them settle an
+* input step of a few millivolts to about a microvolt, where a trapezoidal step would
+* ring.
 * Device bypass is off: with it the operating point at ss_cold left the string step 7 %
 * off and NU still moving. Source stepping finds the operating point in about half the
 * iterations of gmin stepping at ss_cold.

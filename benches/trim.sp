@@ -20,12 +20,12 @@ let failedmode = 0
 let xcross = vector(16)
 
 * operating point, then wait for NU to hold still
-* Two kinds of DC state. After a change of vin alone, one gear step of about 1 us
-* settles the strings and folders, so such a state stops on v(clock) and sets no
-* breakpoint. A control line changes only on a breakpoint, with another 1 ns later:
-* the steps then start at 0.1 ns while the switches move. Taken in one long step, a
-* trim switch that turns off failed Newton until the step was cut to 0.2 ns, about
-* 300 iterations a code at ss_cold.
+* Two kinds of DC state. After a change of vin alone, two gear steps of 1 us settle
+* the strings and folders, so such a state stops on v(clock) and sets no breakpoint,
+* nor does a trim switch that only turns on. Any other control change is
+* made on a breakpoint with another 1 ns later, so the steps start at 0.1 ns while
+* the switches move. Taken in one long step, a trim switch that turns off failed
+* Newton until the step was cut to 0.2 ns, about 300 iterations a code at ss_cold.
 stop when time ge 1u
 tran 1u 1 0 1u
 let t = 1u
@@ -74,7 +74,7 @@ foreach fast 1 0
     let settled = 0
     let waits = 0
     while (settled = 0) and (waits < 10)
-      let t = time[length(time) - 1] + 0.5u
+      let t = time[length(time) - 1] + 1.5u
       delete all
       stop when v(clock) > $&t
       resume
@@ -93,14 +93,14 @@ foreach fast 1 0
 
 * gain from the held difference to OP - ON, string step, I_u and R_s in this mode
   alter vin dc = 0
-  let t = time[length(time) - 1] + 0.5u
+  let t = time[length(time) - 1] + 1.5u
   delete all
   stop when v(clock) > $&t
   resume
   let last = length(time) - 1
   let opon0 = v(op)[last] - v(on)[last]
   alter vin dc = 0.2
-  let t = time[length(time) - 1] + 0.5u
+  let t = time[length(time) - 1] + 1.5u
   delete all
   stop when v(clock) > $&t
   resume
@@ -131,10 +131,22 @@ foreach fast 1 0
       if code = 16
         let new = 8
       end
-      let t = time[length(time) - 1] + 10n
-      delete all
-      stop when time ge $&t
-      resume
+
+* a bit that turns off goes in on a breakpoint
+      let off = 0
+      let b = 8
+      while b > 0.75
+        if floor(old/b) - 2*floor(old/(2*b)) > floor(new/b) - 2*floor(new/(2*b))
+          let off = 1
+        end
+        let b = b/2
+      end
+      if off = 1
+        let t = time[length(time) - 1] + 10n
+        delete all
+        stop when time ge $&t
+        resume
+      end
 let bit = vh*(floor(new/8) - 2*floor(new/16))
 alter v3c$n dc = $&bit
 let bit = vh*(floor(new/4) - 2*floor(new/8))
@@ -143,13 +155,15 @@ let bit = vh*(floor(new/2) - 2*floor(new/4))
 alter v1c$n dc = $&bit
 let bit = vh*(new - 2*floor(new/2))
 alter v0c$n dc = $&bit
-      let t = t + 1n
-      delete all
-      stop when time ge $&t
-      resume
+      if off = 1
+        let t = t + 1n
+        delete all
+        stop when time ge $&t
+        resume
+      end
       let old = new
       if code = 16
-        let t = time[length(time) - 1] + 200n
+        let t = time[length(time) - 1] + 1u
         delete all
         stop when time ge $&t
         resume
@@ -169,12 +183,12 @@ alter v0c$n dc = $&bit
         let found = 0
         while iter < 8
           alter vin dc = $&xb
-          if iter = 0
-            let t = time[length(time) - 1] + 200n
+          if (iter = 0) and (off = 1)
+            let t = time[length(time) - 1] + 1u
             delete all
             stop when time ge $&t
           else
-            let t = time[length(time) - 1] + 0.5u
+            let t = time[length(time) - 1] + 1.5u
             delete all
             stop when v(clock) > $&t
           end

@@ -44,33 +44,39 @@ mismatch. Probe runs at ss_cold without mismatch showed four causes.
   then cheap, but a change from code 1000 to 0100 still cost about 300
   iterations, because both switches of a DAC bit are briefly off and the unit
   node falls within a nanosecond whatever the gate edge. The filter was taken
-  out again. A control line now changes only on a breakpoint with another one
-  1 ns later, so the steps start at 0.1 ns, and every code change costs about
-  45 iterations.
+  out again. A change that turns a bit off is now made on a breakpoint with
+  another one 1 ns later, so the steps start at 0.1 ns, and it costs about 50
+  iterations. A change that only turns bits on takes two long steps, like a
+  change of vin.
 
-A change of vin alone needs no breakpoint: one gear step of about 1 us settles
-the strings and folders, so those states stop on ``v(clock)`` and cost about five
-iterations each.
+A change of vin alone needs no breakpoint: two gear steps of 1 us settle the
+strings and folders, so the secant states stop on ``v(clock)`` and cost about six
+iterations each. With one step, the measured residual of a crossing moved by up
+to 0.3 mV between two runs that had found the same codes.
+
+We also tried to end a decision 200 ns after its code change. The same sample
+at ss_cold then ended on other codes for two of its sixteen crossings than with
+1 us, so a decision state lasts 1 us.
 
 Cost a run
 ----------
 
-CPU time a run, schematic, measured with three mismatch samples for foldcal and
-none for trim, on a machine shared with other runs:
+CPU time a run on the schematic, from three mismatch samples for foldcal and none
+for trim, on a machine that ran about seven other simulations at the time:
 
-======== ============ ============ ============
-Bench    tt           ss_cold      ff_hot
-======== ============ ============ ============
-foldcal  see below    71 CPU-s     see below
-trim     92 CPU-s     see below    see below
-======== ============ ============ ============
+======== ========== ========== ==========
+Bench    tt         ss_cold    ff_hot
+======== ========== ========== ==========
+foldcal  47 CPU-s   58 CPU-s   32 CPU-s
+trim     54 CPU-s   52 CPU-s   76 CPU-s
+======== ========== ========== ==========
 
-A foldcal run at ss_cold spends about 1400 iterations on the operating point,
-about 3400 on the 76 decisions of the split search and the rest on the secant
+A foldcal run at ss_cold spends about 1400 Newton iterations on the operating
+point and most of the rest on the 76 decisions of the split search and the secant
 searches of its three passes, at about 10 ms an iteration. The target of 30 CPU-s
-is therefore not met. What remains would need fewer iterations a decision or a
-smaller netlist: the sixteen comparators add gate loads only, which change no DC
-figure, but they carry about a third of the devices.
+a run is met at ff_hot only. What remains would need fewer iterations a decision
+or a smaller netlist: the sixteen comparators add gate loads only, which change no
+DC figure, but they are a third of the FET instances.
 
 Drive strings at ss_cold
 ------------------------
@@ -79,4 +85,8 @@ The drive strings' cascode gate (ncd in the shift cell) is passed from NC by a
 1/0.15 NMOS whose gate is SPEED. At ss_cold SPEED is 1.62 V and NC about 1.05 V,
 so that switch is in subthreshold and ncd floats: its operating point moved from
 1.04 V to 0.97 V when gmin went from 1e-12 to 1e-10, and the string step with it
-by 2 %. It is left for the shift cell.
+by 2 %. In a transient it drifts by about 1.2 mV every 100 us, and the string step
+with it. That makes the fast-mode figures at ss_cold depend on how long the
+bench has run: with the same codes, the worst residual of one sample read 4.80,
+5.10, 5.22 and 5.65 mV as the DC states were made longer. The slow-mode pass,
+where ncd is grounded, read the same in every run. It is left for the shift cell.
