@@ -51,12 +51,13 @@ mismatch. Probe runs at ss_cold without mismatch showed four causes.
 
 A change of vin alone needs no breakpoint: two gear steps of 1 us settle the
 strings and folders, so the secant states stop on ``v(clock)`` and cost about six
-iterations each. With one step, the measured residual of a crossing moved by up
-to 0.3 mV between two runs that had found the same codes.
+iterations each.
 
-We also tried to end a decision 200 ns after its code change. The same sample
-at ss_cold then ended on other codes for two of its sixteen crossings than with
-1 us, so a decision state lasts 1 us.
+Runs with one gear step a secant state, or with each decision ended 200 ns after
+its code change, were cheaper but read the same sample at ss_cold up to 0.4 mV
+differently, and the 200 ns run ended on other codes for two of the sixteen
+crossings. Part of that is the drift described at the end, so we kept two steps
+and 1 us.
 
 Cost a run
 ----------
