@@ -34,9 +34,9 @@ Egn gn_src vb vin 0 -0.5
 Rgp gp_src gate_p 250
 Rgn gn_src gate_n 250
 
-* th followers, the same devices as in the th cell
-XMfp vdd gate_p op op sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=12 m=12
-XMfn vdd gate_n on on sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=12 m=12
+* th followers, the same devices as in the th cell, their bodies on the substrate
+XMfp vdd gate_p op 0 sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=12 m=12
+XMfn vdd gate_n on 0 sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=12 m=12
 
 * static controls
 Vspeed speed_src 0 {vdd}
@@ -178,7 +178,7 @@ R1c15 t1c15 b1c15 1k
 V0c15 t0c15 0 0
 R0c15 t0c15 b0c15 1k
 
-Xbias vrefp vrefn ibias speed ns nc nt nu nl vb vdd 0 bias
+Xbias vrefp vrefn ibias speed ns nc nt nu nl vb loop loop vdd 0 bias
 
 * I_u and R_s of the fold cell at this corner and mode, for eta
 * Copies of sixteen DAC units (64 NU units, so that a sample's draw is small) and of a
@@ -207,20 +207,20 @@ Xfold3 p0 p92 p12 p76 p60 p44 p28 n0 n0 n80 n16 n32 n48 n64 fp3 fn3
 
 * interpolator and fine comparators, strobes low
 Xinterp fn3 fp3 fn2 fp2 fn1 fp1 fn0 fp0
-+ y31 y30 y29 y28 y27 y26 y25 y24 y23 y22 y21 y20 y19 y18 y17 y16 y15 y14 y13 y12 y11 y10 y9 y8 y7 y6 y5 y4 y3 y2 y1 y0 vdd 0 interp
-Xfine0 y0 y1 0 fine0 fineb0 vdd 0 comp
-Xfine1 y2 y3 0 fine1 fineb1 vdd 0 comp
-Xfine2 y4 y5 0 fine2 fineb2 vdd 0 comp
-Xfine3 y6 y7 0 fine3 fineb3 vdd 0 comp
-Xfine4 y8 y9 0 fine4 fineb4 vdd 0 comp
-Xfine5 y10 y11 0 fine5 fineb5 vdd 0 comp
-Xfine6 y12 y13 0 fine6 fineb6 vdd 0 comp
-Xfine7 y14 y15 0 fine7 fineb7 vdd 0 comp
-Xfine8 y16 y17 0 fine8 fineb8 vdd 0 comp
-Xfine9 y18 y19 0 fine9 fineb9 vdd 0 comp
-Xfine10 y20 y21 0 fine10 fineb10 vdd 0 comp
-Xfine11 y22 y23 0 fine11 fineb11 vdd 0 comp
-Xfine12 y24 y25 0 fine12 fineb12 vdd 0 comp
-Xfine13 y26 y27 0 fine13 fineb13 vdd 0 comp
-Xfine14 y28 y29 0 fine14 fineb14 vdd 0 comp
-Xfine15 y30 y31 0 fine15 fineb15 vdd 0 comp
++ y31 y30 y29 y28 y27 y26 y25 y24 y23 y22 y21 y20 y19 y18 y17 y16 y15 y14 y13 y12 y11 y10 y9 y8 y7 y6 y5 y4 y3 y2 y1 y0 speed vdd 0 interp
+Xfine0 y0 y1 0 vdd 0 0 0 0 fine0 fineb0 vdd 0 comp
+Xfine1 y2 y3 0 vdd 0 0 0 0 fine1 fineb1 vdd 0 comp
+Xfine2 y4 y5 0 vdd 0 0 0 0 fine2 fineb2 vdd 0 comp
+Xfine3 y6 y7 0 vdd 0 0 0 0 fine3 fineb3 vdd 0 comp
+Xfine4 y8 y9 0 vdd 0 0 0 0 fine4 fineb4 vdd 0 comp
+Xfine5 y10 y11 0 vdd 0 0 0 0 fine5 fineb5 vdd 0 comp
+Xfine6 y12 y13 0 vdd 0 0 0 0 fine6 fineb6 vdd 0 comp
+Xfine7 y14 y15 0 vdd 0 0 0 0 fine7 fineb7 vdd 0 comp
+Xfine8 y16 y17 0 vdd 0 0 0 0 fine8 fineb8 vdd 0 comp
+Xfine9 y18 y19 0 vdd 0 0 0 0 fine9 fineb9 vdd 0 comp
+Xfine10 y20 y21 0 vdd 0 0 0 0 fine10 fineb10 vdd 0 comp
+Xfine11 y22 y23 0 vdd 0 0 0 0 fine11 fineb11 vdd 0 comp
+Xfine12 y24 y25 0 vdd 0 0 0 0 fine12 fineb12 vdd 0 comp
+Xfine13 y26 y27 0 vdd 0 0 0 0 fine13 fineb13 vdd 0 comp
+Xfine14 y28 y29 0 vdd 0 0 0 0 fine14 fineb14 vdd 0 comp
+Xfine15 y30 y31 0 vdd 0 0 0 0 fine15 fineb15 vdd 0 comp
