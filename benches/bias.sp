@@ -22,12 +22,13 @@ Xopen vrefp vrefn ibias_a VDDA ns_a nc_a nt_a nu_a nl_a vb_a ota_out loop_g VDDA
 Lbreak ota_out loop_g 1meg
 Cinject inject loop_g 1
 Vinject inject 0 DC 0 AC 1
-* NS and NC gates of the four strings (loaded and drive strings), drains near the string bottoms
+* NS and NC gates of the four strings (18 units a loaded string, 36 a drive string), drains
+* near the string bottoms
 Vnsd_a nsd_a 0 0.75
-Xncload_p nsd_a nc_a nsd_p 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=36 m=36
-Xnsload_p nsd_p ns_a 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=36 m=36
-Xncload_n nsd_a nc_a nsd_n 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=36 m=36
-Xnsload_n nsd_n ns_a 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=36 m=36
+Xncload_p nsd_a nc_a nsd_p 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=54 m=54
+Xnsload_p nsd_p ns_a 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=54 m=54
+Xncload_n nsd_a nc_a nsd_n 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=54 m=54
+Xnsload_n nsd_n ns_a 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=54 m=54
 cwns_a ns_a 0 200f
 Cvb_a vb_a 0 1p
 

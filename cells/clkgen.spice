@@ -16,12 +16,12 @@ XSIN SPEEDB SPEED VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 a
 XKIP CALCB CALC VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XKIN CALCB CALC VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* release delay: KA releases EQ about 0.2 ns into the hold, 0.7 ns in slow mode
-* KA rises shortly after the hold starts and releases EQ, and falls the same delay after
-* CLK falls and raises STBF. The two edges come through the same devices, so the settling
-* window between them is the clock's high phase whatever the corner, and four times
-* longer at 40 MS/s, where SPEED also quadruples the poly. The window then depends on
-* the clock's duty cycle.
+* release delay: KA rises about 0.2 ns into the hold, 0.7 ns in slow mode
+* KA rises shortly after the hold starts and, through the equalization delay below,
+* releases EQ. It falls the same delay after CLK falls and raises STBF. Its two edges
+* come through the same devices, so the settling window is the clock's high phase less
+* the equalization delay, whatever the corner, and about four times longer at 40 MS/s,
+* where SPEED also quadruples the poly. The window then depends on the clock's duty cycle.
 * 2/0.15 and 1/0.15 driver, so that Y switches fast and the TG only sees it near a rail
 XDP Y CK VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDN Y CK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -97,15 +97,33 @@ XT3N T3 T2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 XT4P TRK T3 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XT4N TRK T3 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* folder output equalization: EQ = not((KA or ZB) and CALCB)
-* EQ is high through the track and until KA rises, and CALC holds it high for the
+* equalization delay: KE is KA delayed by about 1.1 ns, 3 ns in slow mode
+* The strings swing from mid-scale every hold. The folder outputs are released once the
+* strings have come close to their taps, so that they rise from zero difference towards
+* their final values and carry little of the folds swept on the way. Released with KA,
+* 0.2 ns into the hold, they carried those folds into the decision and the end codes of
+* a convert run read up to four codes toward mid-scale. Poly RC again, so that the
+* window to the strobe shrinks only by this delay's spread over corners.
+* a minimum driver, so that KA's edges keep their load; capacitors and detector as in the
+* release delay; 75 kohm, 225 kohm slow
+XEDP YE KA VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEDN YE KA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRES YE ME VSS sky130_fd_pr__res_high_po W=0.35 L=150.0
+XEGP YE SPEEDB ME VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XEGN YE SPEED ME VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREF ME XE VSS sky130_fd_pr__res_high_po W=0.35 L=75.0
+XECN VSS XE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XECP VDD XE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEKP KE XE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEKN KE XE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* folder output equalization: EQ = not(KE and CALCB)
+* EQ is high through the track and until KE rises, and CALC holds it high for the
 * comparators' own trim.
-* 4/0.15 series PMOS, 2/0.15 NMOS: four folders' equalizer gates, about 60 fF
-XQP1 QA KA VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XQP2 EQ ZB QA VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2/0.15 PMOS and 2/0.15 series NMOS: four folders' equalizer gates, about 60 fF
+XQP1 EQ KE VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQP3 EQ CALCB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XQN1 EQ KA QN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XQN2 EQ ZB QN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQN1 EQ KE QN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQN3 QN CALCB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends clkgen

@@ -211,37 +211,38 @@ XMspn speedb SPEED VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 XMspp speedb SPEED VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OP drive string, fast mode only
-* A second string of the same poly and current hangs on the follower beside the loaded
-* one, with no load of its own, and drives every fourth tap of it through a switch. Its
-* segments are merged between the linked taps, since nothing else reaches its inner
-* nodes. In a step run at tt with 600 uA and 0.75 um segments the loaded string alone
-* took about 3.5 ns to bring the end crossing within 5 mV after a 160 mV step, and the
-* two together about 2.5 ns. The step stays the current times a segment, so the taps do
-* not move. In slow mode its sink is off and the switches open, so it carries no
-* current. Its top is joined to tap 0.
-XRdp4 P0 dp4 sky130_fd_pr__res_generic_po W=4 L=4
-XRdp8 dp4 dp8 sky130_fd_pr__res_generic_po W=4 L=4
-XRdp12 dp8 dp12 sky130_fd_pr__res_generic_po W=4 L=4
-XRdp16 dp12 dp16 sky130_fd_pr__res_generic_po W=4 L=4
-XRdp20 dp16 dp20 sky130_fd_pr__res_generic_po W=4 L=4
-XRdp24 dp20 dp24 sky130_fd_pr__res_generic_po W=4 L=4
-XRdp28 dp24 dp28 sky130_fd_pr__res_generic_po W=4 L=4
-XRdp32 dp28 dp32 sky130_fd_pr__res_generic_po W=4 L=4
-XRdp36 dp32 dp36 sky130_fd_pr__res_generic_po W=4 L=4
-XRdp40 dp36 dp40 sky130_fd_pr__res_generic_po W=4 L=4
-XRdp44 dp40 dp44 sky130_fd_pr__res_generic_po W=4 L=4
-XRdp48 dp44 dp48 sky130_fd_pr__res_generic_po W=4 L=4
-XRdp52 dp48 dp52 sky130_fd_pr__res_generic_po W=4 L=4
-XRdp56 dp52 dp56 sky130_fd_pr__res_generic_po W=4 L=4
-XRdp60 dp56 dp60 sky130_fd_pr__res_generic_po W=4 L=4
-XRdp64 dp60 dp64 sky130_fd_pr__res_generic_po W=4 L=4
-XRdp68 dp64 dp68 sky130_fd_pr__res_generic_po W=4 L=4
-XRdp72 dp68 dp72 sky130_fd_pr__res_generic_po W=4 L=4
-XRdp76 dp72 dp76 sky130_fd_pr__res_generic_po W=4 L=4
-XRdp80 dp76 dp80 sky130_fd_pr__res_generic_po W=4 L=4
-XRdp84 dp80 dp84 sky130_fd_pr__res_generic_po W=4 L=4
-XRdp88 dp84 dp88 sky130_fd_pr__res_generic_po W=4 L=4
-XRdp92 dp88 dp92 sky130_fd_pr__res_generic_po W=4 L=4
+* A second string hangs on the follower beside the loaded one, with no load of its own,
+* and drives every fourth tap of it through a switch. It carries twice the loaded
+* string's current on segments of half the resistance, merged between the linked taps
+* since nothing else reaches its inner nodes, so its taps sit where the loaded string's
+* do and the links carry no current at rest. With 450 uA in both strings the held
+* difference settled to 4.4 mV at ss_cold and 5.5 mV at ff_hot (th bench), with 600 uA
+* in the drive string to 3.6 mV at ss_cold, and with 900 uA to 2.7 and 2.1 mV. It costs
+* fast mode only: in slow mode its sink is off and the switches open. Its top is joined
+* to tap 0.
+XRdp4 P0 dp4 sky130_fd_pr__res_generic_po W=4 L=2
+XRdp8 dp4 dp8 sky130_fd_pr__res_generic_po W=4 L=2
+XRdp12 dp8 dp12 sky130_fd_pr__res_generic_po W=4 L=2
+XRdp16 dp12 dp16 sky130_fd_pr__res_generic_po W=4 L=2
+XRdp20 dp16 dp20 sky130_fd_pr__res_generic_po W=4 L=2
+XRdp24 dp20 dp24 sky130_fd_pr__res_generic_po W=4 L=2
+XRdp28 dp24 dp28 sky130_fd_pr__res_generic_po W=4 L=2
+XRdp32 dp28 dp32 sky130_fd_pr__res_generic_po W=4 L=2
+XRdp36 dp32 dp36 sky130_fd_pr__res_generic_po W=4 L=2
+XRdp40 dp36 dp40 sky130_fd_pr__res_generic_po W=4 L=2
+XRdp44 dp40 dp44 sky130_fd_pr__res_generic_po W=4 L=2
+XRdp48 dp44 dp48 sky130_fd_pr__res_generic_po W=4 L=2
+XRdp52 dp48 dp52 sky130_fd_pr__res_generic_po W=4 L=2
+XRdp56 dp52 dp56 sky130_fd_pr__res_generic_po W=4 L=2
+XRdp60 dp56 dp60 sky130_fd_pr__res_generic_po W=4 L=2
+XRdp64 dp60 dp64 sky130_fd_pr__res_generic_po W=4 L=2
+XRdp68 dp64 dp68 sky130_fd_pr__res_generic_po W=4 L=2
+XRdp72 dp68 dp72 sky130_fd_pr__res_generic_po W=4 L=2
+XRdp76 dp72 dp76 sky130_fd_pr__res_generic_po W=4 L=2
+XRdp80 dp76 dp80 sky130_fd_pr__res_generic_po W=4 L=2
+XRdp84 dp80 dp84 sky130_fd_pr__res_generic_po W=4 L=2
+XRdp88 dp84 dp88 sky130_fd_pr__res_generic_po W=4 L=2
+XRdp92 dp88 dp92 sky130_fd_pr__res_generic_po W=4 L=2
 * links: 2/0.15 each side, an estimated 1 to 2 kohm over the taps' range. A tap carries
 * about 0.1 pF, so even 3 kohm is a 0.3 ns time constant, and the links carry no current
 * at rest. The step run gave the same settling with 100 ohm and with 3 kohm links.
@@ -291,34 +292,34 @@ XMlpn88 P88 SPEED dp88 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 a
 XMlpp88 P88 speedb dp88 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlpn92 P92 SPEED dp92 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlpp92 P92 speedb dp92 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 18 NS units, as the loaded string; the cascode gate is grounded in slow mode
-XMcasdp dp92 ncd sinkdp VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=18 m=18
-XMsinkdp sinkdp NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=18 m=18
+* 36 NS units, twice the loaded string; the cascode gate is grounded in slow mode
+XMcasdp dp92 ncd sinkdp VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=36 m=36
+XMsinkdp sinkdp NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=36 m=36
 
 * ON drive string, fast mode only
-XRdn4 N0 dn4 sky130_fd_pr__res_generic_po W=4 L=4
-XRdn8 dn4 dn8 sky130_fd_pr__res_generic_po W=4 L=4
-XRdn12 dn8 dn12 sky130_fd_pr__res_generic_po W=4 L=4
-XRdn16 dn12 dn16 sky130_fd_pr__res_generic_po W=4 L=4
-XRdn20 dn16 dn20 sky130_fd_pr__res_generic_po W=4 L=4
-XRdn24 dn20 dn24 sky130_fd_pr__res_generic_po W=4 L=4
-XRdn28 dn24 dn28 sky130_fd_pr__res_generic_po W=4 L=4
-XRdn32 dn28 dn32 sky130_fd_pr__res_generic_po W=4 L=4
-XRdn36 dn32 dn36 sky130_fd_pr__res_generic_po W=4 L=4
-XRdn40 dn36 dn40 sky130_fd_pr__res_generic_po W=4 L=4
-XRdn44 dn40 dn44 sky130_fd_pr__res_generic_po W=4 L=4
-XRdn48 dn44 dn48 sky130_fd_pr__res_generic_po W=4 L=4
-XRdn52 dn48 dn52 sky130_fd_pr__res_generic_po W=4 L=4
-XRdn56 dn52 dn56 sky130_fd_pr__res_generic_po W=4 L=4
-XRdn60 dn56 dn60 sky130_fd_pr__res_generic_po W=4 L=4
-XRdn64 dn60 dn64 sky130_fd_pr__res_generic_po W=4 L=4
-XRdn68 dn64 dn68 sky130_fd_pr__res_generic_po W=4 L=4
-XRdn72 dn68 dn72 sky130_fd_pr__res_generic_po W=4 L=4
-XRdn76 dn72 dn76 sky130_fd_pr__res_generic_po W=4 L=4
-XRdn80 dn76 dn80 sky130_fd_pr__res_generic_po W=4 L=4
-XRdn84 dn80 dn84 sky130_fd_pr__res_generic_po W=4 L=4
-XRdn88 dn84 dn88 sky130_fd_pr__res_generic_po W=4 L=4
-XRdn92 dn88 dn92 sky130_fd_pr__res_generic_po W=4 L=4
+XRdn4 N0 dn4 sky130_fd_pr__res_generic_po W=4 L=2
+XRdn8 dn4 dn8 sky130_fd_pr__res_generic_po W=4 L=2
+XRdn12 dn8 dn12 sky130_fd_pr__res_generic_po W=4 L=2
+XRdn16 dn12 dn16 sky130_fd_pr__res_generic_po W=4 L=2
+XRdn20 dn16 dn20 sky130_fd_pr__res_generic_po W=4 L=2
+XRdn24 dn20 dn24 sky130_fd_pr__res_generic_po W=4 L=2
+XRdn28 dn24 dn28 sky130_fd_pr__res_generic_po W=4 L=2
+XRdn32 dn28 dn32 sky130_fd_pr__res_generic_po W=4 L=2
+XRdn36 dn32 dn36 sky130_fd_pr__res_generic_po W=4 L=2
+XRdn40 dn36 dn40 sky130_fd_pr__res_generic_po W=4 L=2
+XRdn44 dn40 dn44 sky130_fd_pr__res_generic_po W=4 L=2
+XRdn48 dn44 dn48 sky130_fd_pr__res_generic_po W=4 L=2
+XRdn52 dn48 dn52 sky130_fd_pr__res_generic_po W=4 L=2
+XRdn56 dn52 dn56 sky130_fd_pr__res_generic_po W=4 L=2
+XRdn60 dn56 dn60 sky130_fd_pr__res_generic_po W=4 L=2
+XRdn64 dn60 dn64 sky130_fd_pr__res_generic_po W=4 L=2
+XRdn68 dn64 dn68 sky130_fd_pr__res_generic_po W=4 L=2
+XRdn72 dn68 dn72 sky130_fd_pr__res_generic_po W=4 L=2
+XRdn76 dn72 dn76 sky130_fd_pr__res_generic_po W=4 L=2
+XRdn80 dn76 dn80 sky130_fd_pr__res_generic_po W=4 L=2
+XRdn84 dn80 dn84 sky130_fd_pr__res_generic_po W=4 L=2
+XRdn88 dn84 dn88 sky130_fd_pr__res_generic_po W=4 L=2
+XRdn92 dn88 dn92 sky130_fd_pr__res_generic_po W=4 L=2
 XMlnn4 N4 SPEED dn4 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlnp4 N4 speedb dn4 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlnn8 N8 SPEED dn8 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -365,9 +366,9 @@ XMlnn88 N88 SPEED dn88 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 a
 XMlnp88 N88 speedb dn88 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlnn92 N92 SPEED dn92 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlnp92 N92 speedb dn92 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 18 NS units
-XMcasdn dn92 ncd sinkdn VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=18 m=18
-XMsinkdn sinkdn NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=18 m=18
+* 36 NS units
+XMcasdn dn92 ncd sinkdn VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=36 m=36
+XMsinkdn sinkdn NS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=36 m=36
 
 * drive strings' cascode gate
 * 1/0.15 and 2/0.15 switches: the line carries only gate charge, and SPEED is static.
