@@ -32,3 +32,21 @@ ss_cold a comparator fed with 1 mV had not resolved by then and latched whatever
 the reset edge left, in the clkgen bench at ss_cold. STBF now stays high until the
 next rising edge, while EQ already shorts the comparator inputs, and the hold ends
 on a separate decision delay of mostly poly RC.
+
+Folder outputs released too early
+---------------------------------
+
+With EQ released by KA itself, about 0.2 ns into the hold, a convert run at tt read
+61 of 68 levels wrong, every one toward mid-scale (level 0 as 4, level 63 as 60),
+against 21 in the converter before the change. Without the comparators' gate
+switches it still read 56, and with 600 uA strings as well 54, so neither the
+comparators' input capacitance nor the strings' current was the cause. Released
+while the strings still swing from mid-scale, the folder outputs carry the folds
+that the input sweeps on the way into the decision, as the earlier generator had
+found at 1.3 ns and less (doc/notes, converter at typical with every trim at 1000:
+attempts). EQ is now released by KE, KA delayed by a poly RC stage of its own: about
+1.2 ns into the hold at tt, 1.7 ns at ss_cold and 1.0 ns at ff_hot. The window to
+the strobe is the high phase less that delay, 2.23 / 1.88 / 2.35 ns at 160 MS/s and
+9.45 / 8.15 / 9.84 ns at 40 MS/s (clkgen bench at tt / ss_cold / ff_hot,
+schematic). With 95 kohm in that stage the window at ss_cold was 1.73 ns and with
+82 kohm 1.78 ns, under the 1.8 ns row, so it has 75 kohm.
