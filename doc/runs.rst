@@ -13,12 +13,31 @@ converter.
 ``make powerup`` ramps the supply in 100 ns, keeps RST_N low for the published
 2.5 us, then calibrates and converts eight levels at ss_cold.
 
+``make cost`` runs the cost bench, a short converter run with a fast stretch,
+the wait after SPEED falls and a slow stretch, and prints CPU seconds a simulated
+microsecond of each (doc/notes, cost of the whole-converter runs).
+
 Results
 -------
 
-Neither run has been completed. A stair run at tt without mismatch, on a netlist
-between two of the revisions of the folder described in doc/notes, was stopped
-after 76 CPU minutes without reaching its end, so one stair run costs well over
-an hour of CPU and six of them do not fit in CI. The first power-up run was
-stopped in the earlier landing. No figure of either run is claimed anywhere in
-the project.
+One stair run at tt without mismatch (``signoff sim runs/longruns.toml stair
+--corner tt --samples 0``) ran on the converter with the comparators' offset trim,
+the 99-cycle controller and the clock generator that released the folder outputs
+0.2 ns into the hold, before the release was moved to about 1.2 ns. It took 52
+CPU-minutes on a machine shared with four to seven other simulations. Its deck did
+not yet echo the comparator codes, so its post stopped there; the figures below are
+the post's own functions run on its capture afterwards.
+
+============================== ===============================================
+Figure                         Run at tt, no mismatch, schematic
+============================== ===============================================
+calibration cycles             96
+pair trim codes, crossing 0-15 8 11 11 11 7 14 12 12 2 6 2 2 3 4 2 3
+fast staircase                 27 codes missing, 5 samples out of order
+slow staircase                 21 codes missing, 2 samples out of order
+============================== ===============================================
+
+The pair codes run from 14 near the bottom of the range to 2 near the top without
+any mismatch, so the search was correcting systematic errors of several steps,
+the same lag toward mid-scale that the convert bench shows. No stair run has been
+made on the design as it now stands. The power-up run has not been completed.

@@ -57,3 +57,39 @@ remain in the hold at the ends and in the upper half. Moving folder 3's lower an
 0's upper dummy one segment outward was tried again in a DC run: boundaries 1 and
 63 went to -0.16 and +0.29 LSB, but folder 3's crossing at 14 moved by 0.47 LSB
 and folder 0's at 50 by -0.24 LSB, so it was dropped as before.
+
+At the pins' scale
+------------------
+
+The references now reach the pins through 2 ohm instead of 20, so the span at the
+pins is within 0.3 % of 400 mV. The design as landed before read 21 wrong samples
+there, every one toward mid-scale. The runs below are convert runs at tt while
+working, one run folder a variant, schematic.
+
+========================================================== ====================
+Variant                                                    Wrong samples of 68
+========================================================== ====================
+Design as landed before, references through 2 ohm          21
+The same with time steps up to 1 ns instead of 0.2 ns      19 (levels 3 and 8
+                                                           differ; not kept)
+Native bodies on VSS, VB diode, 450 uA strings, comparator 61
+trim, folder outputs released 0.2 ns into the hold
+Same without the comparators' gate switches                56
+Same with 600 uA strings as well                           54
+Folder outputs released about 1.2 ns into the hold         54
+(the design as it stands)
+Same, released about 1.8 ns into the hold                  50
+Same as the design, gate switches 8 um instead of 16 um    48
+Both of the last two                                       47
+Same as the design with the earlier clock generator        36
+========================================================== ====================
+
+Every wrong sample still reads toward mid-scale, by up to two codes at the ends.
+The later release and the narrower switches each help, but each breaks a row of
+its own: the window to the strobe falls under 1.8 ns at ss_cold, and with 8 um
+switches the comparator trim leaves up to 7.2 mV at ss_cold (doc/notes,
+comparator trim). The earlier clock generator released the folder outputs about
+1.9 ns into the hold and strobed 1.86 ns later, but with the trimmed comparators
+its tracking resumed 0.29 ns before a 1 mV decision at ss_cold. The gap between 21
+and 36 lies in the front end's other changes (followers' bodies, strings at
+450 uA, interpolation switches, comparator load) and has not been split further.

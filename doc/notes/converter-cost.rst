@@ -24,6 +24,8 @@ as landed, time step under 0.2 ns 2129      753       692       4 of 16 fast wro
 time step under 1 ns              2143      620       546       4 of 16 fast wrong
 no step limit                     2134      613       551       4 of 16 fast wrong
 device bypass                     2031      489       610       every fast code 0
+with the comparators' trim, the   2343      774       662
+new mux and 450 uA strings
 ================================= ========= ========= ========= ========================
 
 A larger maximum step saves about a fifth of the wait and of the slow
@@ -35,7 +37,8 @@ on a whole convert run. Device bypass breaks the comparators' latches.
 
 At these rates a stair run (167 fast cycles, the 1 us wait, 67 slow cycles)
 costs about 4100 CPU-s, about 69 CPU-minutes, against the 40 that would let six
-of them join CI. The cycle itself has to get cheaper, and that means fewer
+of them join CI. The one stair run made since, on the converter of the last row
+with 186 fast cycles, took 52 CPU-minutes on a less loaded machine (doc/runs.rst). The cycle itself has to get cheaper, and that means fewer
 devices: the kit's FETs bring five internal nodes each, and the core has about
 1,560 FET instances (600 in the four folders, 483 in the 21 comparators, 236
 in the mux, 104 in the strings' cell, 80 in the clock generator).
