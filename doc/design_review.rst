@@ -22,9 +22,9 @@ R3        fatal     +410 mV input: the fine comparator at boundary 64    The ali
                     has switched, alignment adds a fold and DOUT wraps   dummies extend the fine crossings to boundaries -14   ``convert`` bench. The logic bench comes with
                     to 0.                                                and 78, two range comparators at boundaries -2 and    the controller's own test bench (not built).
                                                                          66 force 0 and 63 past the ends.
-R4        serious   Folder gain of about 2, not 5: a 5 mV comparator     PMOS bleeds carry most of the load current so that    ``comp`` bench (offset search, decision time,
-                    offset costs 2.5 mV at the input and 0.5 LSB of DNL. I_T R_L is about 0.5 V. Comparators sized for         kickback); 30 samples at tt give sigma 4.1 mV,
-                                                                         sigma(Vos) of 2 to 3 mV.                              listed. ``foldcal``. The model's DNL is not
+R4        serious   Folder gain of about 2, not 5: a 5 mV comparator     PMOS bleeds carry most of the load current so that    ``comp`` bench with 30 samples at every corner:
+                    offset costs 2.5 mV at the input and 0.5 LSB of DNL. I_T R_L is about 0.5 V. Comparators sized for         offset before and after the comparator trim
+                                                                         sigma(Vos) of 2 to 3 mV.                              (comp_trim_residual). ``foldcal``. The model's DNL is not
                                                                                                                                built.
 R5        serious   A sign-only search ends a step below the crossing.   DEC turns on a half-size unit during each decision,   ``foldcal`` (residual); the stair runs. The
                                                                          so the search ends on the nearest code.               controller's own bench comes with the model.
@@ -52,7 +52,7 @@ C1        serious   With INP at 0 V during calibration, an off input     Each tr
                     tap from 1.09 V to about 0.6 V.
 C2        serious   Calibration released while the bias still settles    RST_N must stay low until the bias has settled, also  ``bias`` bench (start-up and SPEED settling
                     stores wrong codes for good.                         after a SPEED change. The wait is measured and        times) with the reset_wait and speed_wait
-                                                                         published: 2.5 us after the supply is up, 400 ns      rows. The power-up calibration run
+                                                                         published: 2.5 us after the supply is up, 1 us        rows. The power-up calibration run
                                                                          after SPEED changes.                                  (``make powerup``) was not completed yet.
 ========= ========= ==================================================== ===================================================== ===============================================
 
@@ -86,8 +86,10 @@ for it, and the converter at typical. Their findings, with what now covers each:
      - serious
      - The interpolation ignores SPEED, so slow mode couples the folders by about
        a half.
-     - The interpolation segments scale with SPEED.
-     - ``foldcal``'s slow-mode pass with the fast-mode codes (residual_slow_mv).
+     - The interpolation segments scale with SPEED. Their switches are 7 to 15 %
+       of a segment, not the plan's 1 % (listed).
+     - ``interp`` bench (fold fundamental kept in each mode); ``foldcal``'s
+       slow-mode pass with the fast-mode codes (residual_slow_mv).
    * - R13
      - serious
      - VB is pumped by the switch charge.
@@ -126,14 +128,18 @@ for it, and the converter at typical. Their findings, with what now covers each:
      - Tracking resumed before a slow decision; EQ's release and the fine strobe
        came from different chains, so the settling window shrank at ss_cold and
        did not grow in slow mode.
-     - One chain for EQ's release and the fine strobe, its delays scaled by
-       SPEED; tracking resumes after the fine decision.
+     - The fine strobe rises on a short poly RC delay of the clock's falling
+       edge, and EQ falls on the same delay of the rising edge followed by a
+       second poly RC delay of about 1.2 ns, so the window is the clock's high
+       phase less that delay at every corner; SPEED quadruples the poly. The
+       hold ends on a third poly delay, after the fine decision.
      - ``clkgen`` at every corner in both modes (window and decision margin rows).
    * - R19, R29, R31, R32
      - fatal
      - The step is stretched by the neighbours, most at ff_hot and differently in
        each mode.
-     - The chopped step servo of the plan. Not built.
+     - The chopped step servo of the plan, and R_s scaled by about 7 in slow mode.
+       Neither is built.
      - ``trim`` prints eta for each mode at every corner; trim_range and
        trim_step are listed.
    * - R20
@@ -157,8 +163,10 @@ for it, and the converter at typical. Their findings, with what now covers each:
    * - R26
      - fatal
      - No power is left for the step servo.
-     - The strings carry 450 uA on segments a third longer.
-     - power_fast and power_slow.
+     - The loaded strings carry 450 uA on segments a third longer. The drive
+       strings, which run in fast mode only, carry 900 uA, so that the held
+       level still settles (doc/notes, hold settling with 450 uA strings).
+     - power_fast and power_slow; hold_settling.
    * - R27
      - serious
      - A step between consecutive levels was held wrongly at ss_cold.
@@ -182,5 +190,7 @@ for it, and the converter at typical. Their findings, with what now covers each:
    * - R36
      - serious
      - Slow mode after calibration reads level 55 as code 24.
-     - Not found yet.
+     - Not found yet. The cost bench's slow stretch once read level 44 as 54
+       with the 0.2 ns step limit and right with 1 ns, so the sparkle may sit
+       at a marginal decision.
      - The stair bench's slow rows (not in CI); the cost bench's slow stretch.
