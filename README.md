@@ -27,12 +27,52 @@ and what covers each finding). Design failures met on the way are under `doc/not
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet) and none from the
-model, which is not built yet. The figures marked CI come from `signoff run
-signoff/adc.toml` in a rehearsal of CI (`.ci/run` on a fresh clone of this landing);
-the others come from single runs of the named bench while working, which the
-table says.
+model, which is not built yet. The tables come from `signoff run signoff/adc.toml`
+in a rehearsal of CI (`.ci/run` on a fresh clone of this landing, with an empty
+HOME); figures from single runs of a bench while working say so.
 
-RESULTS_TABLE
+Rows of the specification (CI rehearsal of this landing, schematic):
+
+| Row | Figure (tt / ss_cold / ff_hot) | Limit | Met |
+|---|---|---|---|
+| convert_typical | 54 wrong samples of 68 (tt only) | 0 | no |
+| power_fast | 10.72 mW (tt only) | ≤ 11 mW | yes |
+| power_slow | 3.51 mW (tt only) | ≤ 4 mW | yes |
+| bias_stability | 69.1 / 65.9 / 69.6 deg | ≥ 60 deg | yes |
+| fold_residual | worst of 30 samples 11.4 / 5.2 / 24.2 mV (medians 4.7 / 2.6 / 11.5) | ≤ 3 mV | no |
+| fold_pretrim (stretch) | worst 33.3 / 26.7 / 99 mV (99: crossings outside the search window) | ≤ 17 mV | no |
+| trim_range | 25.6 / 20.3 / 0 mV (crossings lost at ff_hot) | ≥ 17 mV | no |
+| trim_step | 5.13 / 3.61 / lost | ≤ 2.5 mV | no |
+| cal_cycles, staircase rows | not in CI; one stair run at tt without mismatch, doc/runs.rst | | no |
+| model, logic and flow rows | not built | | no |
+
+Rows of the design review's own cases (same CI rehearsal, schematic):
+
+| Row | Figure (tt / ss_cold / ff_hot) | Limit | Bench |
+|---|---|---|---|
+| reset_wait | 1662 / 2352 / 1530 ns | ≤ 2500 ns | bias |
+| speed_wait | 564 / 578 / 590 ns | ≤ 1000 ns | bias |
+| mux_off_input | within 0.004 mV at every corner | ≤ 1 mV | levels |
+| mux_overload_input | within 0.003 mV at every corner | ≤ 1 mV | levels |
+| string_crossing | 0.61 / 6.41 / 10.27 mV | ≤ 3 mV (not met) | levels |
+| pair_headroom | 0.348 / 0.208 / 0.576 V | ≥ 0.2 V | levels |
+| hold_history | 0.03 / 0.35 / 0.05 mV | ≤ 3 mV | levels |
+| hold_linearity | 0.76 / 1.78 / 1.72 mV | ≤ 3 mV | th |
+| hold_settling | 0.74 / 2.75 / 2.13 mV | ≤ 3 mV | th |
+| hold_time | 4.32 / 4.70 / 4.26 ns | 3.9 to 5.0 ns | clkgen |
+| track_time | 1.93 / 1.56 / 1.99 ns | ≥ 1.2 ns | clkgen |
+| settling_window | 2.23 / 1.88 / 2.35 ns | ≥ 1.8 ns | clkgen |
+| settling_window_slow | 9.45 / 8.15 / 9.84 ns | ≥ 7.2 ns | clkgen |
+| decision_margin | 0.46 / 0.30 / 0.13 ns | ≥ 0 | clkgen |
+| decision_margin_slow | 0.44 / 0.07 / 0.19 ns | ≥ 0 | clkgen |
+| comp_trim_residual | worst of 30 samples 0.175 LSB at tt | ≤ 0.35 LSB | comp |
+
+The comparator trim was run at ss_cold and ff_hot with 30 samples while working
+(worst 0.220 and 0.329 LSB); from this landing on the row runs at all three
+corners in CI. The interpolation keeps 0.93 of the fold fundamental in either mode
+at every corner (interp bench while working, row interp_slow_fold, added after
+the rehearsal). The stair and the power-up runs are make targets; their results
+are in doc/runs.rst.
 
 The converter benches feed VREFP and VREFN through 2 ohm each. The ladder draws
 about 0.31 mA, so the span at the pins is within 0.3 % of 400 mV, and the
