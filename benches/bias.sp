@@ -84,7 +84,7 @@ echo "phase_margin_deg = $&pm"
 save v(ns) v(nc) v(nt) v(nu) v(nl) v(vb)
 * The transient runs in pieces of half a microsecond. Run straight through, it took
 * 12 CPU minutes at ss_cold, where the time step collapsed for long stretches, and
-* about 15 s in pieces.
+* under a minute for the whole bench in pieces, with the same figures.
 stop when time > 0.5u
 tran 1n 7u
 foreach t 1u 1.5u 2u 2.5u 3u 3.5u 4u 4.5u 5u 5.5u 6u 6.5u
