@@ -22,8 +22,8 @@ decision_margin_slow   0.55 ns     0.45 ns     -0.20 ns    0.38 ns     >= 0
 bias_stability         64.1 deg    71.3 deg    66.8 deg    68.8 deg    >= 60
 reset_wait             1659 ns     1787 ns     1889 ns     1884 ns     <= 2500
 speed_wait             476 ns      675 ns      578 ns      591 ns      <= 1000
-hold_linearity         0.46 mV     TH_FF_LIN   1.96 mV     2.15 mV     <= 3
-hold_settling          0.47 mV     TH_FF_SET   2.15 mV     4.50 mV     <= 3
+hold_linearity         0.46 mV     no result   1.96 mV     2.15 mV     <= 3
+hold_settling          0.47 mV     no result   2.15 mV     4.50 mV     <= 3
 string_crossing        8.40 mV     22.89 mV    15.18 mV    0.81 mV     <= 3
 pair_headroom          0.241 V     0.509 V     0.231 V     0.545 V     >= 0.2
 hold_history           0.02 mV     0.04 mV     0.09 mV     0.06 mV     <= 3
@@ -38,8 +38,11 @@ interp_slow_fold       0.931       0.933       0.931       0.933       >= 0.9
 ff_hot. The comparator bench without mismatch left 0.04 to 0.15 LSB after its
 trim at these corners.
 
-Two rows that are met at the locked corners miss here, and both stay open in
-signoff/pending. The decision margin in slow mode is -0.20 ns at ss with the
+The th bench did not finish at ff_hot_lv: ngspice was stopped at the sign-off
+tool's 30-minute time-out, where it takes about 5 minutes at the locked corners.
+The cause is not found; the bias bench stalled in the same way at ss_cold and
+ff_hot until it ran in pieces. Two rows that are met at the locked corners miss
+here, and both stay open in signoff/pending with the th run. The decision margin in slow mode is -0.20 ns at ss with the
 passives low: the hold ends on a poly RC delay, which is shortest with low
 resistance and capacitance, while the comparator regenerates slowest with slow
 transistors at 1.62 V and -40 C. The held level settles to 4.50 mV at ff with the

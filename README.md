@@ -50,8 +50,8 @@ Rows of the design review's own cases (same CI rehearsal, schematic):
 
 | Row | Figure (tt / ss_cold / ff_hot) | Limit | Bench |
 |---|---|---|---|
-| reset_wait | 1662 / 2352 / 1530 ns | ≤ 2500 ns | bias |
-| speed_wait | 564 / 578 / 590 ns | ≤ 1000 ns | bias |
+| reset_wait | 1662 / 2353 / 1531 ns | ≤ 2500 ns | bias |
+| speed_wait | 565 / 577 / 591 ns | ≤ 1000 ns | bias |
 | mux_off_input | within 0.004 mV at every corner | ≤ 1 mV | levels |
 | mux_overload_input | within 0.003 mV at every corner | ≤ 1 mV | levels |
 | string_crossing | 0.61 / 6.41 / 10.27 mV | ≤ 3 mV (not met) | levels |
@@ -65,14 +65,12 @@ Rows of the design review's own cases (same CI rehearsal, schematic):
 | settling_window_slow | 9.45 / 8.15 / 9.84 ns | ≥ 7.2 ns | clkgen |
 | decision_margin | 0.46 / 0.30 / 0.13 ns | ≥ 0 | clkgen |
 | decision_margin_slow | 0.44 / 0.07 / 0.19 ns | ≥ 0 | clkgen |
-| comp_trim_residual | worst of 30 samples 0.175 LSB at tt | ≤ 0.35 LSB | comp |
+| comp_trim_residual | worst of 30 samples 0.175 / 0.220 / 0.329 LSB | ≤ 0.35 LSB | comp |
+| interp_slow_fold | 0.932 / 0.931 / 0.933 | ≥ 0.9 | interp |
 
-The comparator trim was run at ss_cold and ff_hot with 30 samples while working
-(worst 0.220 and 0.329 LSB); from this landing on the row runs at all three
-corners in CI. The interpolation keeps 0.93 of the fold fundamental in either mode
-at every corner (interp bench while working, row interp_slow_fold, added after
-the rehearsal). The stair and the power-up runs are make targets; their results
-are in doc/runs.rst.
+The stair and the power-up runs are make targets; their results are in
+doc/runs.rst. The crossed corners were run once outside CI (doc/notes, crossed
+corners). The rehearsal took 27.4 minutes on eight cores and 170 CPU-minutes.
 
 The converter benches feed VREFP and VREFN through 2 ohm each. The ladder draws
 about 0.31 mA, so the span at the pins is within 0.3 % of 400 mV, and the
