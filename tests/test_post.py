@@ -85,3 +85,32 @@ def test_comparator_codes_read_apart_from_pair_codes(tmp_path):
     log.write_text(_code_lines("trim bits ", pairs))
     with pytest.raises(capture.CaptureError):
         post._trim_codes(log, "comparator trim bits ")
+
+
+def _mark_log(path, marks):
+    """Lines as the cost deck echoes them: a mark, then the solver's time and time points."""
+    lines = []
+    for name, seconds, points in marks:
+        lines += [f"mark {name}", f"Transient analysis time = {seconds}", f"Transient timepoints = {points}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_marks_read_in_their_stretches(tmp_path):
+    _mark_log(tmp_path / "run.log", [("warmup", 10, 100), ("speed_low", 30, 300),
+                                     ("slow_start", 35, 350), ("stop", 45, 450)])
+    marks = post._marks(tmp_path / "run.log")
+    assert marks["speed_low"]["Transient analysis time"] - marks["warmup"]["Transient analysis time"] == 20
+    assert marks["stop"]["Transient timepoints"] == 450
+
+
+def test_missing_mark_fails(tmp_path):
+    _mark_log(tmp_path / "run.log", [("warmup", 10, 100), ("speed_low", 30, 300), ("stop", 45, 450)])
+    with pytest.raises(capture.CaptureError):
+        post._marks(tmp_path / "run.log")
+
+
+def test_garbled_mark_fails(tmp_path):
+    _mark_log(tmp_path / "run.log", [("warmup", "ten", 100), ("speed_low", 30, 300),
+                                     ("slow_start", 35, 350), ("stop", 45, 450)])
+    with pytest.raises(capture.CaptureError):
+        post._marks(tmp_path / "run.log")
