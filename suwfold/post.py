@@ -42,7 +42,7 @@ def _calibrated_run(folder, schedule):
     figures = {"cal_cycles": _calibration_cycles(names, data, schedule)}
     trims = _trim_codes(Path(folder) / "run.log")
     print("trim codes by crossing: " + " ".join(str(code) for code in trims))
-    comparators = _trim_codes(Path(folder) / "run.log", "comparator trim bits ")
+    comparators = _trim_codes(Path(folder) / "run.log", "ctrim bits ")
     print("comparator trim codes: " + " ".join(str(code) for code in comparators))
     return names, data, figures
 

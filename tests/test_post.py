@@ -79,12 +79,12 @@ def test_comparator_codes_read_apart_from_pair_codes(tmp_path):
     pairs = list(range(16))
     comparators = [15 - code for code in pairs]
     log = tmp_path / "run.log"
-    log.write_text(_code_lines("trim bits ", pairs) + _code_lines("comparator trim bits ", comparators))
+    log.write_text(_code_lines("trim bits ", pairs) + _code_lines("ctrim bits ", comparators))
     assert post._trim_codes(log) == pairs
-    assert post._trim_codes(log, "comparator trim bits ") == comparators
+    assert post._trim_codes(log, "ctrim bits ") == comparators
     log.write_text(_code_lines("trim bits ", pairs))
     with pytest.raises(capture.CaptureError):
-        post._trim_codes(log, "comparator trim bits ")
+        post._trim_codes(log, "ctrim bits ")
 
 
 def _mark_log(path, marks):
