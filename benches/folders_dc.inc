@@ -187,7 +187,7 @@ Xbias vrefp vrefn ibias speed ns nc nt nu nl vb loop loop vdd 0 bias
 XUrep du nu 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64
 Vdu du 0 0.25
 XRSPrep rsa rsb sky130_fd_pr__res_generic_po W=1 L=4.05
-XRSXrep rsb rsc sky130_fd_pr__res_generic_po W=1 L=25.9
+XRSXrep rsb rsc sky130_fd_pr__res_generic_po W=1 L=43.0
 XRSNrep rsc rsd sky130_fd_pr__res_generic_po W=1 L=4.05
 XSSrep rsb speed rsc 0 sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 Vrsa rsa 0 0.26

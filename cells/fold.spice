@@ -35,7 +35,8 @@ XIN_eqb eqb EQ VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0
 * 20/0.35 pairs load the strings less, but they run in stronger inversion, so the
 * neighbours' tails halve the folder gain and the end dummies sit 3 LSB inward.
 * R_s: two 207 ohm ends plus the 40/0.15 switch (about 20 ohm) give 434 ohm fast;
-* the 1.32 kohm middle makes it 1.74 kohm slow. Generic poly, as the bias resistor.
+* the 2.19 kohm middle makes it 2.60 kohm slow, six times, so that eta is about the same
+* in both modes. Generic poly, as the bias resistor.
 * Half tails of 4 NT units (8/4, so that a pair's current hardly follows its tail node),
 * DAC bit b of 2^(b+2) NU units, DEC of 2 NU units.
 * A fixed 2-unit leg on the P side balances the DEC leg while DEC is low, so code c sits
@@ -44,7 +45,7 @@ XIN_eqb eqb EQ VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0
 XMP0 OUTN GP0 tailp0 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMN0 OUTP GN0 tailn0 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XRSP0 tailp0 degp0 sky130_fd_pr__res_generic_po W=1 L=4.05
-XRSX0 degp0 degn0 sky130_fd_pr__res_generic_po W=1 L=25.9
+XRSX0 degp0 degn0 sky130_fd_pr__res_generic_po W=1 L=43.0
 XRSN0 degn0 tailn0 sky130_fd_pr__res_generic_po W=1 L=4.05
 XSS0 degp0 SPEED degn0 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XTp0 tailp0 NT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
@@ -70,7 +71,7 @@ XU0_b tailp0 NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=
 XMP1 OUTP GP1 tailp1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMN1 OUTN GN1 tailn1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XRSP1 tailp1 degp1 sky130_fd_pr__res_generic_po W=1 L=4.05
-XRSX1 degp1 degn1 sky130_fd_pr__res_generic_po W=1 L=25.9
+XRSX1 degp1 degn1 sky130_fd_pr__res_generic_po W=1 L=43.0
 XRSN1 degn1 tailn1 sky130_fd_pr__res_generic_po W=1 L=4.05
 XSS1 degp1 SPEED degn1 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XTp1 tailp1 NT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
@@ -96,7 +97,7 @@ XU1_b tailp1 NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=
 XMP2 OUTN GP2 tailp2 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMN2 OUTP GN2 tailn2 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XRSP2 tailp2 degp2 sky130_fd_pr__res_generic_po W=1 L=4.05
-XRSX2 degp2 degn2 sky130_fd_pr__res_generic_po W=1 L=25.9
+XRSX2 degp2 degn2 sky130_fd_pr__res_generic_po W=1 L=43.0
 XRSN2 degn2 tailn2 sky130_fd_pr__res_generic_po W=1 L=4.05
 XSS2 degp2 SPEED degn2 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XTp2 tailp2 NT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
@@ -122,7 +123,7 @@ XU2_b tailp2 NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=
 XMP3 OUTP GP3 tailp3 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMN3 OUTN GN3 tailn3 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XRSP3 tailp3 degp3 sky130_fd_pr__res_generic_po W=1 L=4.05
-XRSX3 degp3 degn3 sky130_fd_pr__res_generic_po W=1 L=25.9
+XRSX3 degp3 degn3 sky130_fd_pr__res_generic_po W=1 L=43.0
 XRSN3 degn3 tailn3 sky130_fd_pr__res_generic_po W=1 L=4.05
 XSS3 degp3 SPEED degn3 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XTp3 tailp3 NT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
@@ -151,7 +152,7 @@ XU3_b tailp3 NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=
 XMP4 OUTP GP4 tailp4 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMN4 OUTN GN4 tailn4 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XRSP4 tailp4 degp4 sky130_fd_pr__res_generic_po W=1 L=4.05
-XRSX4 degp4 degn4 sky130_fd_pr__res_generic_po W=1 L=25.9
+XRSX4 degp4 degn4 sky130_fd_pr__res_generic_po W=1 L=43.0
 XRSN4 degn4 tailn4 sky130_fd_pr__res_generic_po W=1 L=4.05
 XSS4 degp4 SPEED degn4 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XTp4 tailp4 NT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
@@ -163,7 +164,7 @@ XU4n tailn4 NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2
 XMP5 OUTN GP5 tailp5 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMN5 OUTP GN5 tailn5 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XRSP5 tailp5 degp5 sky130_fd_pr__res_generic_po W=1 L=4.05
-XRSX5 degp5 degn5 sky130_fd_pr__res_generic_po W=1 L=25.9
+XRSX5 degp5 degn5 sky130_fd_pr__res_generic_po W=1 L=43.0
 XRSN5 degn5 tailn5 sky130_fd_pr__res_generic_po W=1 L=4.05
 XSS5 degp5 SPEED degn5 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XTp5 tailp5 NT VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4

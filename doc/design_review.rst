@@ -138,8 +138,9 @@ for it, and the converter at typical. Their findings, with what now covers each:
      - fatal
      - The step is stretched by the neighbours, most at ff_hot and differently in
        each mode.
-     - The chopped step servo of the plan, and R_s scaled by about 7 in slow mode.
-       Neither is built.
+     - R_s is six times longer in slow mode than in fast mode, which gives the
+       same eta in both modes at tt and ss_cold. The chopped step servo of the
+       plan is not built.
      - ``trim`` prints eta for each mode at every corner; trim_range and
        trim_step are listed.
    * - R20

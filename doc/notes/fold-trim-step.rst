@@ -18,3 +18,28 @@ pair with a neighbour on both sides. It is smaller for a pair with one neighbour
 with one R_s the step of an end pair is about 15 % below that of a middle pair.
 That spread is larger than the 2.27 to 2.5 mV window of the step, and it grows when
 hot because the weak-inversion tails of the neighbours widen. It is still open.
+
+Slow-mode degeneration
+----------------------
+
+SPEED divides the pair currents by 4, and with R_s simply four times longer in slow
+mode the pairs sat nearer weak inversion there, so the neighbours cancelled less of
+a pair's slope: eta was 0.60 fast and 0.44 slow in the trim bench at tt. The codes
+are searched in fast mode and kept in slow mode, and a code only cancels a pair's
+offset in both modes if both are stretched by the same 1/(1 - eta). We lengthened
+the middle segment of R_s, which the SPEED switch shorts in fast mode. Trim bench,
+schematic, one run a row:
+
+=============================== ================ ================ ==============
+Slow R_s over fast R_s          eta fast / slow  eta fast / slow  crossings at
+                                at tt            at ss_cold       ff_hot
+=============================== ================ ================ ==============
+4 (1.74 kohm)                   0.597 / 0.443    not run          lost
+7 (3.04 kohm)                   0.597 / 0.701    not run          not run
+5.8 (2.52 kohm)                 0.597 / 0.578    0.435 / 0.406    lost
+6 (2.60 kohm), kept             0.597 / 0.596    0.435 / 0.423    not run
+=============================== ================ ================ ==============
+
+The slow-mode step is now longer than the fast one (8.6 against 5.1 mV at tt),
+because I_u R_s is 1.5 times the fast-mode product. Only the step servo can bring
+the step of both modes to the same target.
