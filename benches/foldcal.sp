@@ -2,6 +2,31 @@ Trim search on the folding amplifiers, residual and pre-trim spread
 
 .include "$ROOT/benches/folders_dc.inc"
 
+* fine comparator outputs pulled low
+* With the strobes low each NOR latch holds, and the operating point put all sixteen at
+* their metastable point. Source stepping then failed at ss_cold on some samples and
+* ngspice fell back to a transient. The pull-downs pick Q low, where they carry no
+* current, and nothing measured reads Q.
+Rq0 fine0 0 20k
+Rq1 fine1 0 20k
+Rq2 fine2 0 20k
+Rq3 fine3 0 20k
+Rq4 fine4 0 20k
+Rq5 fine5 0 20k
+Rq6 fine6 0 20k
+Rq7 fine7 0 20k
+Rq8 fine8 0 20k
+Rq9 fine9 0 20k
+Rq10 fine10 0 20k
+Rq11 fine11 0 20k
+Rq12 fine12 0 20k
+Rq13 fine13 0 20k
+Rq14 fine14 0 20k
+Rq15 fine15 0 20k
+
+* The plain Newton attempt on the operating point always ran out of iterations here.
+.option noopiter
+
 .control
 set num_threads=1
 save v(clock) v(vin) v(op) v(on) v(p0) v(p92) v(nu) v(y4) v(y5) v(y12) v(y13) v(y20) v(y21) v(y28) v(y29) i(vdu) i(vrsa)
@@ -34,6 +59,8 @@ let off = 0
 * made on a breakpoint with another 1 ns later, so the steps start at 0.1 ns while
 * the switches move. Taken in one long step, a trim switch that turns off failed
 * Newton until the step was cut to 0.2 ns, about 300 iterations a decision at ss_cold.
+* A trim change then ends on v(clock) 1.5 us later, because a stop at a fixed time
+* sets a breakpoint and would start the next state on short steps again.
 stop when time ge 1u
 tran 1u 1 0 1u
 let t = 1u
@@ -151,11 +178,11 @@ alter v0c$n dc = $&bit
           delete all
           stop when time ge $&t
           resume
-          let t = t + 1u
+          let t = t + 1.5u
           delete all
-          stop when time ge $&t
+          stop when v(clock) > $&t
           resume
-          let atbreak = 1
+          let atbreak = 0
         else
           let t = time[length(time) - 1] + 1.5u
           delete all
@@ -235,11 +262,11 @@ alter v0c$n dc = $&bit
         delete all
         stop when time ge $&t
         resume
-        let t = t + 1u
+        let t = t + 1.5u
         delete all
-        stop when time ge $&t
+        stop when v(clock) > $&t
         resume
-        let atbreak = 1
+        let atbreak = 0
       else
         let t = time[length(time) - 1] + 1.5u
         delete all
@@ -343,6 +370,9 @@ alter v0c$n dc = $&bit
       let xb = v(vin)[last] + (target - v(op)[last] + v(on)[last])/gain
     else
       let xb = vtap[$n]
+    end
+* the slow pass takes its first step on its own previous crossing's slope
+    if ($phase = 1) or ($n = 0)
       let slope = slopes[$n]
     end
     let start = xb

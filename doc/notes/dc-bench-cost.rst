@@ -79,6 +79,126 @@ a run is met at ff_hot only. What remains would need fewer iterations a decision
 or a smaller netlist: the sixteen comparators add gate loads only, which change no
 DC figure, but they are a third of the FET instances.
 
+Where a foldcal run goes now
+----------------------------
+
+We read the Newton iterations of every DC state from ngspice's own counters
+(``rusage``) on mismatch sample 1 at tt, with the deck as it stood in the last
+CI rehearsal. An iteration costs about 9 ms at tt and at ss_cold, three
+quarters of it in the device load, and each run also spends about 7 s reading
+and expanding the kit's models before the operating point.
+
+========================================== ======= =========== ==========
+Part of the run                            Stops   Iterations  Timepoints
+========================================== ======= =========== ==========
+operating point and first microsecond      1       790         14
+gain and DEC high                          4       73          26
+split search, first pass                   96      2100        612
+split search, second pass                  24      624         201
+DEC low, SPEED low and slow-mode waits     10      180         54
+secant searches of the three passes        137     712         280
+========================================== ======= =========== ==========
+
+The split search costs most. A decision whose code only turns bits on takes
+about 13 iterations, but a decision that turns a bit off takes about 55 on the
+breakpoint path, and the state after it about 20 more, because the
+breakpoint at its end starts that state on short steps again. Taking every trim
+change in one long step instead (sample 1, tt and ss_cold) gave the same figures
+to the last printed digit, and most such changes converged in 13 to 27
+iterations. Changes that turn off bit 2 or bit 1, or bit 0 as the code of the
+previous crossing is settled, often failed Newton four times in a row at ss_cold, at 100
+iterations a failure, because ngspice never lets a time point stop before 100
+iterations whatever ``itl4`` says. The first pass then took 1680 iterations at
+tt, against 2100 on the breakpoint path, but 4304 at ss_cold, so the breakpoint
+path stays. A breakpoint alone
+does not give a short first step either: ngspice starts the step after a
+breakpoint at a tenth of the distance to the next one, so it is the second
+breakpoint 1 ns after the change that brings the step down to 0.1 ns.
+
+The operating point needs source stepping, and that took 450 to 1750 iterations
+over the samples at ss_cold. On two samples of the CI rehearsal at ss_cold (8 and
+28) it failed, and ngspice fell back to its transient operating point. The
+sixteen fine comparators sit with their strobes low, so each NOR latch holds and
+the supply ramp has to follow its metastable point. The bench now pulls every
+comparator's Q low through 20 kohm, which carries no current once Q is low, and
+skips the plain Newton attempt that always failed first. On sample 8 at ss_cold
+source stepping then converges in 772 iterations where it had failed after 2452,
+and on sample 2 it takes 1104 instead of 1746. NU, VB, OP, ON and the string ends
+agree with the transient fallback's to eight digits.
+
+Two smaller changes remove breakpoints the search does not need. A trim change
+that turns a bit off still starts on a breakpoint with another 1 ns later, but
+its state now ends on ``v(clock)``, so the next state starts on 1 us steps. The
+slow-mode secant search takes its first step on the slow slope of the previous
+crossing instead of the fast slope.
+
+Runs before and after, schematic, ``signoff sim signoff/adc.toml foldcal`` with
+four samples (figures), and the same decks run alone under ``time`` for the
+iterations and CPU time. The machine ran three to six other simulations, more
+during the runs after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Deck
+     - Iterations
+     - CPU
+     - residual_mv
+     - residual_slow_mv
+     - pretrim_mv
+     - eta
+   * - tt, sample 1
+     - before
+     - 4479
+     - 47 s
+     - 5.546
+     - 17.308
+     - 32.974
+     - 0.7021
+   * - tt, sample 1
+     - after
+     - 4235
+     - 56 s
+     - 5.546
+     - 17.222
+     - 32.974
+     - 0.7021
+   * - ss_cold, sample 1
+     - before
+     - 4415
+     - 46 s
+     - 5.046
+     - 12.174
+     - 22.945
+     - 0.5906
+   * - ss_cold, sample 1
+     - after
+     - 4474
+     - 59 s
+     - 5.046
+     - 12.057
+     - 22.945
+     - 0.5906
+
+The CPU times differ more by the load than by the deck, so the iterations are
+the figure to compare. The slow-mode residual moves by about 0.1 mV, which is the
+secant search's own resolution, because its path now differs. The target of
+30 CPU-s a run is not met at any corner: the split search's breakpoint states
+and the operating point together are about 3000 iterations at ss_cold, 27 s
+before the model load.
+
+What would reach it
+-------------------
+
+The fine comparators add only gate load to the interpolator outputs, so no DC
+figure depends on them, yet they are a third of the FET instances and the cause
+of the hard operating point. A DC bench that loads each interpolator output with
+an equal fixed capacitance instead should cut the time an iteration takes by up to
+a third, and it would take the latches out of the operating point. The split search's turn-off changes
+would also be cheap if the trim switch's inverted gate did not swing the whole
+supply within a single Newton step.
+
 Drive strings at ss_cold
 ------------------------
 
