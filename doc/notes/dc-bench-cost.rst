@@ -185,7 +185,10 @@ The CPU times differ more by the load than by the deck, so the iterations are
 the figure to compare. At tt all four samples read the same residual_mv,
 pretrim_mv and eta before and after (residual_mv 5.546, 5.480, 4.680 and 4.747
 mV), and residual_slow_mv read 17.222, 11.559, 12.009 and 5.629 mV after against
-17.308, 11.559, 12.014 and 5.683 mV before. The slow-mode residual moves by about 0.1 mV, which is the
+17.308, 11.559, 12.014 and 5.683 mV before. At ss_cold the same holds for all
+four samples (residual_mv 5.046, 4.614, 1.901 and 2.678 mV), with
+residual_slow_mv at 12.057, 6.991, 7.527 and 2.848 mV after against 12.174, 7.055,
+7.528 and 2.856 mV before. ff_hot was not run after the change. The slow-mode residual moves by about 0.1 mV, which is the
 secant search's own resolution, because its path now differs. The target of
 30 CPU-s a run is not met at any corner: the split search's breakpoint states
 and the operating point together are about 3000 iterations at ss_cold, 27 s
