@@ -28,7 +28,7 @@ clean:
 # Calibration and both staircases at one corner, two mismatch samples
 CORNER ?= tt
 stair: cosim
-	signoff sim runs/longruns.toml stair --corner $(CORNER)
+	signoff sim signoff/adc.toml stair --corner $(CORNER)
 
 # Supply ramp and calibration at the published reset wait, slow and cold (about 1.5 h)
 powerup: cosim

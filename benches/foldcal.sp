@@ -2,31 +2,6 @@ Trim search on the folding amplifiers, residual and pre-trim spread
 
 .include "$ROOT/benches/folders_dc.inc"
 
-* fine comparator outputs pulled low
-* With the strobes low each NOR latch holds, and the operating point put all sixteen at
-* their metastable point. Source stepping then failed at ss_cold on some samples and
-* ngspice fell back to a transient. The pull-downs pick Q low, where they carry no
-* current, and nothing measured reads Q.
-Rq0 fine0 0 20k
-Rq1 fine1 0 20k
-Rq2 fine2 0 20k
-Rq3 fine3 0 20k
-Rq4 fine4 0 20k
-Rq5 fine5 0 20k
-Rq6 fine6 0 20k
-Rq7 fine7 0 20k
-Rq8 fine8 0 20k
-Rq9 fine9 0 20k
-Rq10 fine10 0 20k
-Rq11 fine11 0 20k
-Rq12 fine12 0 20k
-Rq13 fine13 0 20k
-Rq14 fine14 0 20k
-Rq15 fine15 0 20k
-
-* The plain Newton attempt on the operating point always ran out of iterations here.
-.option noopiter
-
 .control
 set num_threads=1
 save v(clock) v(vin) v(op) v(on) v(p0) v(p92) v(nu) v(y4) v(y5) v(y12) v(y13) v(y20) v(y21) v(y28) v(y29) i(vdu) i(vrsa)

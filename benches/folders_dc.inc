@@ -11,7 +11,7 @@
 * iterations of gmin stepping at ss_cold.
 * No .ic or .nodeset: ngspice applies them again at every resume, and at ss_cold each
 * DC state then cost about 250 Newton iterations instead of 8.
-.option method=gear trtol=1e6 bypass=0 gminsteps=0
+.option method=gear trtol=1e6 bypass=0 gminsteps=0 noopiter
 .csparam vh = {vdd}
 
 Vdd vdd 0 {vdd}
@@ -205,22 +205,10 @@ Xfold2 p0 p88 p8 p72 p56 p40 p24 n0 n4 n84 n20 n36 n52 n68 fp2 fn2
 Xfold3 p0 p92 p12 p76 p60 p44 p28 n0 n0 n80 n16 n32 n48 n64 fp3 fn3
 + b3c15 b2c15 b1c15 b0c15 b3c11 b2c11 b1c11 b0c11 b3c7 b2c7 b1c7 b0c7 b3c3 b2c3 b1c3 b0c3 dec speed eq nt nu nl vdd 0 fold
 
-* interpolator and fine comparators, strobes low
+* interpolator
+* The fine comparators are left out. Their inputs draw no DC current, and with the
+* strobes low their sixteen latches held the operating point on a metastable start,
+* which at ss_cold converged only through the transient fallback. They were a third
+* of the FET instances.
 Xinterp fn3 fp3 fn2 fp2 fn1 fp1 fn0 fp0
 + y31 y30 y29 y28 y27 y26 y25 y24 y23 y22 y21 y20 y19 y18 y17 y16 y15 y14 y13 y12 y11 y10 y9 y8 y7 y6 y5 y4 y3 y2 y1 y0 speed vdd 0 interp
-Xfine0 y0 y1 0 vdd 0 0 0 0 fine0 fineb0 vdd 0 comp
-Xfine1 y2 y3 0 vdd 0 0 0 0 fine1 fineb1 vdd 0 comp
-Xfine2 y4 y5 0 vdd 0 0 0 0 fine2 fineb2 vdd 0 comp
-Xfine3 y6 y7 0 vdd 0 0 0 0 fine3 fineb3 vdd 0 comp
-Xfine4 y8 y9 0 vdd 0 0 0 0 fine4 fineb4 vdd 0 comp
-Xfine5 y10 y11 0 vdd 0 0 0 0 fine5 fineb5 vdd 0 comp
-Xfine6 y12 y13 0 vdd 0 0 0 0 fine6 fineb6 vdd 0 comp
-Xfine7 y14 y15 0 vdd 0 0 0 0 fine7 fineb7 vdd 0 comp
-Xfine8 y16 y17 0 vdd 0 0 0 0 fine8 fineb8 vdd 0 comp
-Xfine9 y18 y19 0 vdd 0 0 0 0 fine9 fineb9 vdd 0 comp
-Xfine10 y20 y21 0 vdd 0 0 0 0 fine10 fineb10 vdd 0 comp
-Xfine11 y22 y23 0 vdd 0 0 0 0 fine11 fineb11 vdd 0 comp
-Xfine12 y24 y25 0 vdd 0 0 0 0 fine12 fineb12 vdd 0 comp
-Xfine13 y26 y27 0 vdd 0 0 0 0 fine13 fineb13 vdd 0 comp
-Xfine14 y28 y29 0 vdd 0 0 0 0 fine14 fineb14 vdd 0 comp
-Xfine15 y30 y31 0 vdd 0 0 0 0 fine15 fineb15 vdd 0 comp

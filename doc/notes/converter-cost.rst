@@ -53,3 +53,18 @@ the mux rows stay met. The drive strings' segments are merged between their
 links (46 resistors instead of 184). The comparators' offset trim adds 23
 FETs to each of the 21 comparators, 483 in all, and the clock generator lost
 21, so the core now has about 1,890 FET instances, a fifth more than before.
+
+A looser relative tolerance was tried next, on the converter with the slow-mode R_s
+six times the fast one. Two cost runs at tt were made side by side on a machine
+with three to five other simulations:
+
+============================ ========= ========= ========= ============================
+Variant                      fast      wait      slow      codes wrong
+                             CPU-s/us  CPU-s/us  CPU-s/us  (16 fast, 6 slow)
+============================ ========= ========= ========= ============================
+reltol 1e-3 (as landed)      1461      596       531       12 fast, 3 slow
+reltol 2e-3                  1027      499       472       12 fast, 4 slow
+============================ ========= ========= ========= ============================
+
+It saved 30 % of the fast stretch, but one slow-mode code moved on this short run
+already, so it was not kept and no convert run was made with it.

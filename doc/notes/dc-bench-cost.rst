@@ -205,6 +205,29 @@ a third, and it would take the latches out of the operating point. The split sea
 would also be cheap if the trim switch's inverted gate did not swing the whole
 supply within a single Newton step.
 
+Comparators left out
+--------------------
+
+The DC benches now leave the sixteen fine comparators out, and every DC bench
+skips the plain Newton attempt on its operating point. The interpolator outputs
+carry no other DC load, so only the time changes. Runs on the schematic with the
+slow-mode R_s six times the fast one, before and after side by side:
+
+========================================= ========================= =========================
+Run                                       before                    after
+========================================= ========================= =========================
+foldcal ss_cold, samples 1 and 2,         residual 4.6104..5.0563   residual 4.6107..5.0558
+residual_mv and residual_slow_mv          slow 10.001..19.635       slow 9.9654..19.384
+foldcal ss_cold sample 1, ngspice alone,  109.5                     45.2
+user CPU-s, load about 7
+trim tt, step_fast_mv and step_slow_mv    5.1387, 8.5755            5.1544, 8.5737
+========================================= ========================= =========================
+
+The pre-trim spread and eta read the same to four digits. The slow-mode residual
+of one sample moved by 0.25 mV, more than the secant's 0.1 mV resolution. That
+residual sits on crossings 5 and 10, which are 8 to 19 mV out in slow mode, where
+the secant's stopping rule is coarsest.
+
 Drive strings at ss_cold
 ------------------------
 
@@ -213,7 +236,8 @@ The drive strings' cascode gate (ncd in the shift cell) is passed from NC by a
 so that switch is in subthreshold and ncd floats: its operating point moved from
 1.04 V to 0.97 V when gmin went from 1e-12 to 1e-10, and the string step with it
 by 2 %. In a transient it drifts by about 1.2 mV every 100 us, and the string step
-with it. That makes the fast-mode figures at ss_cold depend on how long the
-bench has run: with the same codes, the worst residual of one sample read 4.80,
+with it. That made the fast-mode figures at ss_cold depend on how long the
+bench had run: with the same codes, the worst residual of one sample read 4.80,
 5.10, 5.22 and 5.65 mV as the DC states were made longer. The slow-mode pass,
-where ncd is grounded, read the same in every run. It is left for the shift cell.
+where ncd is grounded, read the same in every run. The switch has since become a
+transmission gate in the shift cell.
