@@ -38,21 +38,31 @@ XCP VDD X VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 p
 XKP KA X VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKN KA X VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* decision delay: ZB is KA delayed by about 0.7 ns, in both modes
+* decision delay: ZB is KA delayed by about 0.7 ns, 1.4 ns in slow mode
 * The hold ends on ZB, so tracking resumes about 1 ns after the fine strobe, once a
 * comparator fed with 1 mV has decided. The comparators regenerate slowest at ff_hot,
 * where an inverter chain is fastest, so most of this delay is poly RC.
-* same driver, capacitors and detector as the release delay, 60 kohm
+* same driver, capacitors and detector as the release delay, 60 kohm, and 60 kohm more in
+* slow mode, where a comparator fed with 1 mV at ss_cold decided within 0.1 ns of the
+* track and the hold can well spare the time
 XBDP YB KA VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBDN YB KA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRB YB XB VSS sky130_fd_pr__res_high_po W=0.35 L=60.0
+XRBS YB MB VSS sky130_fd_pr__res_high_po W=0.35 L=60.0
+* 2/0.15 and 1/0.15 TG, as in the release delay
+XBGP YB SPEEDB MB VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBGN YB SPEED MB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRB MB XB VSS sky130_fd_pr__res_high_po W=0.35 L=60.0
 XCBN VSS XB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCBP VDD XB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBKP ZB XB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBKN ZB XB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/0.15 and 0.5/0.15: drives the STBC driver and the STBF gate
+* Z = NAND(ZB, KE), the STBC driver's input
+* ZB ends the hold and KE releases EQ, so both keep their load: ZB sees the 1/0.15 and
+* 0.5/0.15 gates of the inverter that was here, KE only 0.42/0.15 gates
 XZ5P Z ZB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XZ5N Z ZB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XZ6P Z KE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XZ5N Z ZB ZN VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XZ6N ZN KE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * STBF = NOR(KA, CK), high from the fall of KA to the next rising edge
 * The comparators reset at the rising edge, while EQ shorts their inputs, and their
@@ -67,7 +77,11 @@ XF3N FB FN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 XF4P STBF FB VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XF4N STBF FB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=4.58 ps=9.16
 
-* STBC = ZB: the coarse and range comparators decide about 1 ns into the hold
+* STBC = ZB and KE: the coarse and range comparators decide once the strings have come
+* close to their taps, about 1.3 ns into the hold and 3.7 ns in slow mode, and reset when
+* the hold ends. On ZB alone they decided 1.5 ns into a slow-mode hold, when the strings
+* without their drive strings had covered only about two thirds of the step, and the
+* upper coarse boundary sat near code 56 instead of 48.
 * 3/0.15 and 1.5/0.15: five comparator tails
 XAP STBC Z VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XAN STBC Z VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=4.58 ps=4.58

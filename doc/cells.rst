@@ -138,33 +138,33 @@ The bench clock has a 50 % duty cycle. Hold starts at the rising edge of CLK
 and ends a fixed delay after the fine strobe. TRKE falls first, opening the
 follower-side switches, and TRK follows about 0.1 ns later.
 
-The settling window is set by one short delay. KA is CK delayed through poly and
-gate capacitance, and SPEED low makes its poly four times longer. The rise of KA
-releases EQ, which has shorted the folder outputs through the track, about 0.2 ns
-into the hold (0.7 ns in slow mode). Its fall, the same delay after the falling
-edge of CLK, raises STBF. The window from EQ's release to the fine strobe is
-therefore the clock's high phase at every corner, about 3.3 ns at 160 MS/s and
-12.6 ns at 40 MS/s, and it moves with the clock's duty cycle. STBF stays high
-until the next rising edge, and the comparators reset while EQ shorts their
-inputs. Their latches hold the result, and the controller registers it at that
-rising edge.
+The strobe is set by one short delay. KA is CK delayed through poly and gate
+capacitance, and SPEED low makes its poly four times longer. KA rises about 0.2 ns
+into the hold (0.7 ns in slow mode), and its fall, the same delay after the
+falling edge of CLK, raises STBF. STBF stays high until the next rising edge, and
+the comparators reset while EQ shorts their inputs. Their latches hold the
+result, and the controller registers it at that rising edge.
 
-A second delay, ZB, follows KA by about 0.7 ns, mostly poly RC because the
-comparators regenerate slowest at ff_hot, where inverters are fastest. ZB ends
-the hold, so tracking resumes once a comparator fed with 1 mV has resolved. It
-also drives STBC, so the coarse and range comparators decide about 1 ns into the
-hold and reset in the track. CALC high holds EQ high, for the comparators' own
-trim.
+EQ, which shorts the folder outputs through the track, is released by KE, KA
+delayed through a second poly RC of about 1.1 ns (3 ns in slow mode), once the
+strings have come close to their taps. The settling window from EQ's release to
+the fine strobe is therefore the clock's high phase less that delay, and it
+moves with the clock's duty cycle. A third delay, ZB, follows KA by about 0.7 ns
+(1.4 ns in slow mode), mostly poly RC because the comparators regenerate slowest
+at ff_hot, where inverters are fastest. ZB ends the hold, so tracking resumes
+once a comparator fed with 1 mV has resolved. STBC is ZB and KE, so the coarse
+and range comparators decide when EQ is released and reset when the hold ends.
+CALC high holds EQ high, for the comparators' own trim.
 
 ====================== ============ ============ ============ =================
 Figure (clkgen bench)  tt           ss_cold      ff_hot       own row
 ====================== ============ ============ ============ =================
-hold, 160 MS/s         4.47 ns      4.85 ns      4.34 ns      3.9 to 5.0 ns
-track, 160 MS/s        1.78 ns      1.41 ns      1.91 ns      at least 1.2 ns
-window, 160 MS/s       3.29 ns      3.37 ns      3.26 ns      at least 1.8 ns
-window, 40 MS/s        12.6 ns      12.6 ns      12.6 ns      at least 7.2 ns
-decision margin fast   0.47 ns      0.41 ns      0.66 ns      above 0
-decision margin slow   0.48 ns      0.30 ns      0.24 ns      above 0
+hold, 160 MS/s         4.42 ns      4.79 ns      4.32 ns      3.9 to 5.0 ns
+track, 160 MS/s        1.83 ns      1.46 ns      1.93 ns      at least 1.2 ns
+window, 160 MS/s       2.20 ns      1.83 ns      2.34 ns      at least 1.8 ns
+window, 40 MS/s        9.41 ns      8.06 ns      9.81 ns      at least 7.2 ns
+decision margin fast   0.45 ns      0.40 ns      0.10 ns      above 0
+decision margin slow   1.44 ns      1.47 ns      1.07 ns      above 0
 ====================== ============ ============ ============ =================
 
 All times are from the schematic without mismatch (clkgen bench at each corner).

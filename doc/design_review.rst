@@ -191,7 +191,7 @@ for it, and the converter at typical. Their findings, with what now covers each:
    * - R36
      - serious
      - Slow mode after calibration reads level 55 as code 24.
-     - Not found yet. The cost bench's slow stretch once read level 44 as 54
-       with the 0.2 ns step limit and right with 1 ns, so the sparkle may sit
-       at a marginal decision.
-     - The stair bench's slow rows (not in CI); the cost bench's slow stretch.
+     - The coarse comparators decided 1.5 ns into a slow-mode hold, before the
+       strings had settled, and the boundary at 48 sat near 56. STBC now rises
+       with EQ's release, 3.7 ns into a slow-mode hold.
+     - The stair bench's slow rows, in CI at every corner.

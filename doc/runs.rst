@@ -4,8 +4,9 @@ Long runs
 Two transistor runs are too long for CI and run as make targets on the
 configuration ``runs/longruns.toml``, which simulates the same cells and decks.
 
-``make stair CORNER=tt`` calibrates the converter from a settled start with the
-inputs at 0 V, runs a 64-level staircase at 160 MS/s, lowers SPEED, waits 1 us
+``make stair CORNER=tt`` runs the stair bench of the converter's configuration,
+which CI also runs at every corner over two mismatch samples. It calibrates the
+converter from a settled start with the inputs at 0 V, runs a 64-level staircase at 160 MS/s, lowers SPEED, waits 1 us
 and runs the staircase again at 40 MS/s, for two mismatch samples. It prints the
 figures of the locked stair rows. One run simulates about 3.7 us of the whole
 converter.
@@ -39,5 +40,26 @@ slow staircase                 21 codes missing, 2 samples out of order
 
 The pair codes run from 14 near the bottom of the range to 2 near the top without
 any mismatch, so the search was correcting systematic errors of several steps,
-the same lag toward mid-scale that the convert bench shows. No stair run has been
-made on the design as it now stands. The power-up run has not been completed.
+the same lag toward mid-scale that the convert bench shows.
+
+A second run at tt without mismatch was made on the converter with EQ released
+about 1.2 ns into the hold and the deck echoing the comparator codes, before the
+slow-mode R_s was made six times the fast one. It took about 54 CPU-minutes on a
+machine shared with three to six other simulations, and the post printed its
+figures itself.
+
+============================== ===============================================
+Figure                         Second run at tt, no mismatch, schematic
+============================== ===============================================
+calibration cycles             99
+pair trim codes, crossing 0-15 11 11 11 11 10 10 8 8 8 6 6 6 5 3 4 4
+comparator trim codes          8 for all sixteen
+fast staircase                 14 codes missing, no sample out of order
+slow staircase                 16 codes missing, 1 sample out of order
+============================== ===============================================
+
+In fast mode the missing codes are 2, 6, 10 and so on up to 26, then 33, 37, 41,
+49, 53, 57 and 61: one code in each group of four, next to a calibrated crossing,
+with the code two above it read twice. The two interpolated thresholds above
+each calibrated crossing sit more than half an LSB low. In slow mode level 54 read code 24,
+the coarse and fine disagreement that earlier runs showed at level 55.

@@ -45,7 +45,9 @@ ff_hot until it ran in pieces. Two rows that are met at the locked corners miss
 here, and both stay open in signoff/pending with the th run. The decision margin in slow mode is -0.20 ns at ss with the
 passives low: the hold ends on a poly RC delay, which is shortest with low
 resistance and capacitance, while the comparator regenerates slowest with slow
-transistors at 1.62 V and -40 C. The held level settles to 4.50 mV at ff with the
+transistors at 1.62 V and -40 C. That decision delay has since got more poly in
+slow mode (clock generator, coarse strobe in slow mode), and the clkgen bench at
+ss_rc_low then read 0.54 ns. The held level settles to 4.50 mV at ff with the
 passives high, where the strings' poly is at its highest resistance. The rows that
 miss at the locked corners as well (string_crossing, trim_range, trim_step) miss
 here too, for the reasons given in the pending list.
