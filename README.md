@@ -92,10 +92,11 @@ The tests of the measurement code:
 
     make test
 
-Two transistor runs are too long for CI: `make stair CORNER=tt` (calibration and
-both staircases) and `make powerup` (supply ramp, calibration at the published
-reset wait). `make cost` prints the CPU seconds a simulated microsecond of the
-whole converter in each mode. See doc/runs.rst.
+`make stair CORNER=tt` runs calibration and both staircases at one corner, as CI
+does at every corner over two mismatch samples (about an hour of CPU a run).
+`make powerup` (supply ramp, calibration at the published reset wait) is too long
+for CI. `make cost` prints the CPU seconds a simulated microsecond of the whole
+converter in each mode. See doc/runs.rst.
 
 ## Tools
 
