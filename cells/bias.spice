@@ -45,10 +45,10 @@ XRdrop1 rdrop rep_d sky130_fd_pr__res_generic_po W=4 L=60
 * replicas' gain, about 0.86 at tt in the levels bench. The ratio moved when the followers'
 * and replicas' bodies went to the substrate: at 81.0 um a piece the step came out 2.3 %
 * long, at 82.9 um 0.9 % long.
-XRloop0 rep_p rloop1 sky130_fd_pr__res_generic_po W=4 L=83.65
-XRloop1 rloop1 rloop2 sky130_fd_pr__res_generic_po W=4 L=83.65
-XRloop2 rloop2 rloop3 sky130_fd_pr__res_generic_po W=4 L=83.65
-XRloop3 rloop3 sense sky130_fd_pr__res_generic_po W=4 L=83.65
+XRloop0 rep_p rloop1 sky130_fd_pr__res_generic_po W=4 L=84.85
+XRloop1 rloop1 rloop2 sky130_fd_pr__res_generic_po W=4 L=84.85
+XRloop2 rloop2 rloop3 sky130_fd_pr__res_generic_po W=4 L=84.85
+XRloop3 rloop3 sense sky130_fd_pr__res_generic_po W=4 L=84.85
 
 * loop sinks, 4 NS units each, cascoded like the string sinks so that both see the same drain
 XMcx sense NC sense_s VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
