@@ -42,13 +42,13 @@ XRdrop1 rdrop rep_d sky130_fd_pr__res_generic_po W=4 L=60
 * Loop resistor, the strings' poly at the same width
 * Each string carries 4.5 times the loop current and a tap step is 1/64 of the span, so the
 * loop resistor is 288 string segments (1 um each) over the ratio of the hold gain to the
-* replicas' gain, about 0.86 at tt in the levels bench. The ratio moved when the followers'
-* and replicas' bodies went to the substrate: at 81.0 um a piece the step came out 2.3 %
-* long, at 82.9 um 0.9 % long.
-XRloop0 rep_p rloop1 sky130_fd_pr__res_generic_po W=4 L=84.85
-XRloop1 rloop1 rloop2 sky130_fd_pr__res_generic_po W=4 L=84.85
-XRloop2 rloop2 rloop3 sky130_fd_pr__res_generic_po W=4 L=84.85
-XRloop3 rloop3 sense sky130_fd_pr__res_generic_po W=4 L=84.85
+* replicas' gain, about 0.86. The hold gain moves over corners in ways the replicas cannot
+* see (the MIM corner in C/(C + Cp), the track settling at ss_cold), so the length centres
+* the end crossings over tt, ss_cold and ff_hot rather than zeroing them at tt.
+XRloop0 rep_p rloop1 sky130_fd_pr__res_generic_po W=4 L=83.93
+XRloop1 rloop1 rloop2 sky130_fd_pr__res_generic_po W=4 L=83.93
+XRloop2 rloop2 rloop3 sky130_fd_pr__res_generic_po W=4 L=83.93
+XRloop3 rloop3 sense sky130_fd_pr__res_generic_po W=4 L=83.93
 
 * loop sinks, 4 NS units each, cascoded like the string sinks so that both see the same drain
 XMcx sense NC sense_s VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
@@ -126,12 +126,12 @@ XMnusw NU speedb nu_slow VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=
 XMvbl vb_level pmir VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=12 m=12
 * one 10/0.5 follower finger at 50 uA, the followers' 5 uA/um
 XMvbr vb_level vb_level op_level VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* five 1/100 segments: about 23 kohm, OP and ON near 1.15 V in hold
-XRvb0 op_level rvb1 sky130_fd_pr__res_generic_po W=1 L=109
-XRvb1 rvb1 rvb2 sky130_fd_pr__res_generic_po W=1 L=109
-XRvb2 rvb2 rvb3 sky130_fd_pr__res_generic_po W=1 L=109
-XRvb3 rvb3 rvb4 sky130_fd_pr__res_generic_po W=1 L=109
-XRvb4 rvb4 VSS sky130_fd_pr__res_generic_po W=1 L=109
+* five 1/110 segments: about 23 kohm, OP and ON near 1.15 V in hold
+XRvb0 op_level rvb1 sky130_fd_pr__res_generic_po W=1 L=110
+XRvb1 rvb1 rvb2 sky130_fd_pr__res_generic_po W=1 L=110
+XRvb2 rvb2 rvb3 sky130_fd_pr__res_generic_po W=1 L=110
+XRvb3 rvb3 rvb4 sky130_fd_pr__res_generic_po W=1 L=110
+XRvb4 rvb4 VSS sky130_fd_pr__res_generic_po W=1 L=110
 * 10/0.5 LVT at 10 uA, in its own well like the output device
 XMvbd vb_gate vb_gate vb_level vb_level sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 2/1 on NS: 10 uA
