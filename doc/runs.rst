@@ -63,3 +63,22 @@ In fast mode the missing codes are 2, 6, 10 and so on up to 26, then 33, 37, 41,
 with the code two above it read twice. The two interpolated thresholds above
 each calibrated crossing sit more than half an LSB low. In slow mode level 54 read code 24,
 the coarse and fine disagreement that earlier runs showed at level 55.
+
+The power-up run (``make powerup``, ss_cold, no mismatch) was made once on the
+converter with the slow-mode R_s six times the fast one, before the coarse
+strobe moved to EQ's release. It took about 95 CPU-minutes. Released at the
+published 2.5 us, the controller raised DONE after 98 cycles.
+
+============================== ===============================================
+Figure                         Power-up run at ss_cold, no mismatch, schematic
+============================== ===============================================
+calibration cycles             98
+pair trim codes, crossing 0-15 13 12 12 10 12 12 10 6 6 6 4 2 3 3 1 1
+comparator trim codes          9 for all sixteen
+levels 0, 8, 16 ... 56 read    1 15 15 22 31 36 44 55
+============================== ===============================================
+
+Every one of the eight levels read wrong, level 8 by seven codes. The pair codes
+span twelve steps without mismatch, so at ss_cold the search spends most of the
+reach on systematic error.
+
