@@ -99,7 +99,10 @@ for it, and the converter at typical. Their findings, with what now covers each:
    * - R14
      - serious
      - The string step does not follow the hold gain over corners.
-     - Not fixed: the loop copies a ratio set at tt.
+     - Partly. The input plates now stop tracking after the VB switches are
+       off, and the loop resistor is centred over the corners. The hold gain
+       still moves with the MIM corner and the plates' track at ss_cold, which
+       the loop's replicas cannot copy (3.76 mV worst, two attempts).
      - string_crossing at every corner, listed.
    * - R15, R22
      - serious
@@ -119,10 +122,12 @@ for it, and the converter at typical. Their findings, with what now covers each:
      - The converter costs too much CPU for the staircase rows to run in CI, and
        the stair post read a column the deck never wrote.
      - KLU, xtrtol = 3, the cost benchmark, a mux of 108 FETs instead of 236,
-       drive strings merged between their links, and the post reading v(done).
+       drive strings merged between their links, the post reading v(done), and
+       DC benches without the fine comparators. The stair bench runs in CI at
+       every corner over two samples; a run still costs about 71 CPU-minutes
+       against 40 (listed).
      - ``make cost`` (doc/notes, cost of the whole-converter runs); a test of the
-       post on a capture with DONE. The stair rows are listed with the measured
-       cost.
+       post on a capture with DONE; the stair rows in CI.
    * - R18, R25, R34
      - fatal
      - Tracking resumed before a slow decision; EQ's release and the fine strobe

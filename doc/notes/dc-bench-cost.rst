@@ -228,6 +228,11 @@ of one sample moved by 0.25 mV, more than the secant's 0.1 mV resolution. That
 residual sits on crossings 5 and 10, which are 8 to 19 mV out in slow mode, where
 the secant's stopping rule is coarsest.
 
+In the CI rehearsal that followed, a foldcal run cost 28, 35 and 25 CPU-s at the
+median at tt, ss_cold and ff_hot with eight runs sharing eight cores (61, 65 and
+51 before), so ss_cold is still over the 30 CPU-s of the budget. The operating
+point of ss_cold sample 15 again converged only through the transient fallback.
+
 Drive strings at ss_cold
 ------------------------
 

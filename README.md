@@ -35,42 +35,47 @@ Rows of the specification (CI rehearsal of this landing, schematic):
 
 | Row | Figure (tt / ss_cold / ff_hot) | Limit | Met |
 |---|---|---|---|
-| convert_typical | 54 wrong samples of 68 (tt only) | 0 | no |
-| power_fast | 10.72 mW (tt only) | ≤ 11 mW | yes |
-| power_slow | 3.51 mW (tt only) | ≤ 4 mW | yes |
-| bias_stability | 69.1 / 65.9 / 69.6 deg | ≥ 60 deg | yes |
-| fold_residual | worst of 30 samples 11.4 / 5.2 / 24.2 mV (medians 4.7 / 2.6 / 11.5) | ≤ 3 mV | no |
-| fold_pretrim (stretch) | worst 33.3 / 26.7 / 99 mV (99: crossings outside the search window) | ≤ 17 mV | no |
-| trim_range | 25.6 / 20.3 / 0 mV (crossings lost at ff_hot) | ≥ 17 mV | no |
-| trim_step | 5.13 / 3.61 / lost | ≤ 2.5 mV | no |
-| cal_cycles, staircase rows | not in CI; one stair run at tt without mismatch, doc/runs.rst | | no |
-| model, logic and flow rows | not built | | no |
+| cal_cycles | 97 to 98 / 94 to 96 / 96 to 98 cycles (two samples) | ≤ 100 | yes |
+| stair_fast_missing | 20 to 21 / 19 / 26 to 28 codes | 0 | no |
+| stair_fast_order | 0 to 1 / 1 / 0 to 7 samples | 0 | no |
+| stair_slow_missing | 14 to 19 / 16 to 19 / 27 to 30 codes | 0 | no |
+| stair_slow_order | 0 / 0 / 11 to 15 samples | 0 | no |
+| convert_typical | 56 wrong samples of 68 (tt only) | 0 | no |
+| power_fast | 10.69 mW (tt only) | ≤ 11 mW | yes |
+| power_slow | 3.53 mW (tt only) | ≤ 4 mW | yes |
+| bias_stability | 69.0 / 65.8 / 69.6 deg | ≥ 60 deg | yes |
+| fold_residual | worst of 30 samples 11.4 / 5.2 / 24.3 mV (medians 4.9 / 2.6 / 11.5) | ≤ 3 mV | no |
+| fold_pretrim (stretch) | worst 33.6 / 26.9 / 99 mV (99: crossings outside the search window) | ≤ 17 mV | no |
+| trim_range | 35.6 / 25.9 / 0 mV (crossings lost at ff_hot) | ≥ 17 mV | no |
+| trim_step | 8.69 / 5.61 mV (slow mode) / lost | ≤ 2.5 mV | no |
+| model rows (cal_codes_vs_model, model agreement, sndr, dnl, inl), logic and flow rows | not built | | no |
 
 Rows of the design review's own cases (same CI rehearsal, schematic):
 
 | Row | Figure (tt / ss_cold / ff_hot) | Limit | Bench |
 |---|---|---|---|
-| reset_wait | 1662 / 2353 / 1531 ns | ≤ 2500 ns | bias |
-| speed_wait | 565 / 577 / 591 ns | ≤ 1000 ns | bias |
-| mux_off_input | within 0.004 mV at every corner | ≤ 1 mV | levels |
-| mux_overload_input | within 0.003 mV at every corner | ≤ 1 mV | levels |
-| string_crossing | 0.61 / 6.41 / 10.27 mV | ≤ 3 mV (not met) | levels |
-| pair_headroom | 0.348 / 0.208 / 0.576 V | ≥ 0.2 V | levels |
-| hold_history | 0.03 / 0.35 / 0.05 mV | ≤ 3 mV | levels |
-| hold_linearity | 0.76 / 1.78 / 1.72 mV | ≤ 3 mV | th |
-| hold_settling | 0.74 / 2.75 / 2.13 mV | ≤ 3 mV | th |
-| hold_time | 4.32 / 4.70 / 4.26 ns | 3.9 to 5.0 ns | clkgen |
-| track_time | 1.93 / 1.56 / 1.99 ns | ≥ 1.2 ns | clkgen |
-| settling_window | 2.23 / 1.88 / 2.35 ns | ≥ 1.8 ns | clkgen |
-| settling_window_slow | 9.45 / 8.15 / 9.84 ns | ≥ 7.2 ns | clkgen |
-| decision_margin | 0.46 / 0.30 / 0.13 ns | ≥ 0 | clkgen |
-| decision_margin_slow | 0.44 / 0.07 / 0.19 ns | ≥ 0 | clkgen |
+| reset_wait | 1664 / 2354 / 1534 ns | ≤ 2500 ns | bias |
+| speed_wait | 565 / 578 / 591 ns | ≤ 1000 ns | bias |
+| mux_off_input | within 0.005 mV at every corner | ≤ 1 mV | levels |
+| mux_overload_input | within 0.004 mV at every corner | ≤ 1 mV | levels |
+| string_crossing | 3.62 / 4.50 / 2.52 mV | ≤ 3 mV (not met) | levels |
+| pair_headroom | 0.338 / 0.232 / 0.513 V | ≥ 0.2 V | levels |
+| hold_history | 0.03 / 0.48 / 0.05 mV | ≤ 3 mV | levels |
+| hold_linearity | 0.66 / 2.49 / 1.59 mV | ≤ 3 mV | th |
+| hold_settling | 1.24 / 2.87 / 2.72 mV | ≤ 3 mV | th |
+| hold_time | 4.42 / 4.79 / 4.32 ns | 3.9 to 5.0 ns | clkgen |
+| track_time | 1.83 / 1.46 / 1.93 ns | ≥ 1.2 ns | clkgen |
+| settling_window | 2.20 / 1.83 / 2.34 ns | ≥ 1.8 ns | clkgen |
+| settling_window_slow | 9.41 / 8.06 / 9.81 ns | ≥ 7.2 ns | clkgen |
+| decision_margin | 0.45 / 0.40 / 0.10 ns | ≥ 0 | clkgen |
+| decision_margin_slow | 1.44 / 1.47 / 1.07 ns | ≥ 0 | clkgen |
 | comp_trim_residual | worst of 30 samples 0.175 / 0.220 / 0.329 LSB | ≤ 0.35 LSB | comp |
 | interp_slow_fold | 0.932 / 0.931 / 0.933 | ≥ 0.9 | interp |
+| fold_residual_slow | worst of 30 samples 32.0 / 19.8 mV / lost (medians 16.4 / 10.9 / 41.3) | ≤ 3 mV (not met) | foldcal |
 
-The stair and the power-up runs are make targets; their results are in
-doc/runs.rst. The crossed corners were run once outside CI (doc/notes, crossed
-corners). The rehearsal took 27.4 minutes on eight cores and 170 CPU-minutes.
+The power-up run is a make target; its result is in doc/runs.rst. The crossed
+corners were run once outside CI (doc/notes, crossed corners). The rehearsal took
+76.7 minutes on eight cores and 586 CPU-minutes, 430 of them in the six stair runs.
 
 The converter benches feed VREFP and VREFN through 2 ohm each. The ladder draws
 about 0.31 mA, so the span at the pins is within 0.3 % of 400 mV, and the
