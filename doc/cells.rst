@@ -136,7 +136,10 @@ Clock phases
 
 The bench clock has a 50 % duty cycle. Hold starts at the rising edge of CLK
 and ends a fixed delay after the fine strobe. TRKE falls first, opening the
-follower-side switches, and TRK follows about 0.1 ns later.
+follower-side switches, and TRK follows about 0.1 ns later. Inside the th cell the
+input switches and the plate short follow a NOR of TRKE and a copy of TRK two
+stages late, so the plates stop tracking about 0.3 ns after TRK, once the VB
+switches are off, and start again with TRKE.
 
 The strobe is set by one short delay. KA is CK delayed through poly and gate
 capacitance, and SPEED low makes its poly four times longer. KA rises about 0.2 ns
