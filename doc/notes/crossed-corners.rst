@@ -51,3 +51,44 @@ ss_rc_low then read 0.54 ns. The held level settles to 4.50 mV at ff with the
 passives high, where the strings' poly is at its highest resistance. The rows that
 miss at the locked corners as well (string_crossing, trim_range, trim_step) miss
 here too, for the reasons given in the pending list.
+
+Second run
+----------
+
+The same benches were run again at the four crossed corners on the landing that
+moved the coarse strobe to EQ's release, lengthened the slow-mode decision delay,
+made the plates stop tracking after the VB switches and set the loop resistor
+again (one run a bench and corner, no mismatch, schematic).
+
+====================== =========== =========== =========== =========== ==========
+Row                    ss_cold_hv  ff_hot_lv   ss_rc_low   ff_rc_high  Limit
+====================== =========== =========== =========== =========== ==========
+hold_time              4.46 ns     4.42 ns     4.50 ns     4.54 ns     3.9 to 5.0
+track_time             1.79 ns     1.83 ns     1.75 ns     1.71 ns     >= 1.2
+settling_window        2.04 ns     2.36 ns     2.13 ns     2.14 ns     >= 1.8
+settling_window_slow   8.83 ns     9.99 ns     9.24 ns     8.91 ns     >= 7.2
+decision_margin        0.70 ns     0.49 ns     0.44 ns     0.21 ns     >= 0
+decision_margin_slow   1.53 ns     1.39 ns     0.54 ns     1.64 ns     >= 0
+bias_stability         64.0 deg    71.3 deg    66.7 deg    no result   >= 60
+reset_wait             1661 ns     1789 ns     1890 ns     no result   <= 2500
+speed_wait             477 ns      676 ns      578 ns      no result   <= 1000
+hold_linearity         0.60 mV     3.84 mV     2.60 mV     2.19 mV     <= 3
+hold_settling          0.76 mV     5.39 mV     1.91 mV     5.75 mV     <= 3
+string_crossing        7.16 mV     3.84 mV     12.35 mV    6.41 mV     <= 3
+pair_headroom          0.266 V     0.445 V     0.239 V     0.500 V     >= 0.2
+hold_history           0.01 mV     0.05 mV     0.13 mV     0.05 mV     <= 3
+mux_off_input          0.003 mV    0.005 mV    0.003 mV    0.004 mV    <= 1
+mux_overload_input     0.003 mV    0.019 mV    0.003 mV    0.003 mV    <= 1
+trim_range             24.3 mV     lost        26.6 mV     lost        >= 17
+trim_step              5.25 mV     lost        5.35 mV     lost        <= 2.5
+interp_slow_fold       0.931       0.933       0.931       0.933       >= 0.9
+====================== =========== =========== =========== =========== ==========
+
+The slow-mode decision margin is met at every crossed corner now. The th bench
+finished at ff_hot_lv this time, and there the held level misses both hold rows
+(3.84 mV of linearity, 5.39 mV of settling), as the settling does at ff_rc_high
+(5.75 mV, 4.50 mV in the first run). The bias bench did not finish at ff_rc_high
+within the sign-off tool's 30 minutes, where it took about 5 minutes at ff_hot
+in CI and finished in the first run, so that corner has no bias figures. The
+largest trim step is now the slow-mode one, with R_s six times longer there. The
+comparator bench without mismatch left 0.03 to 0.15 LSB after its trim.
