@@ -74,7 +74,7 @@ Rows of the design review's own cases (same CI rehearsal, schematic):
 | fold_residual_slow | worst of 30 samples 32.0 / 19.8 mV / lost (medians 16.4 / 10.9 / 41.3) | ≤ 3 mV (not met) | foldcal |
 
 The power-up run is a make target; its result is in doc/runs.rst. The crossed
-corners were run once outside CI (doc/notes, crossed corners). The rehearsal took
+corners were run twice outside CI (doc/notes, crossed corners). The rehearsal took
 76.7 minutes on eight cores and 586 CPU-minutes, 430 of them in the six stair runs.
 
 The converter benches feed VREFP and VREFN through 2 ohm each. The ladder draws
