@@ -157,14 +157,13 @@ alter v0c$n dc = $&bit
           delete all
           stop when v(clock) > $&t
           resume
-          let atbreak = 0
         else
           let t = time[length(time) - 1] + 1.5u
           delete all
           stop when v(clock) > $&t
           resume
-          let atbreak = 0
         end
+        let atbreak = 0
         let pending = 0
         let last = length(time) - 1
 
@@ -241,14 +240,13 @@ alter v0c$n dc = $&bit
         delete all
         stop when v(clock) > $&t
         resume
-        let atbreak = 0
       else
         let t = time[length(time) - 1] + 1.5u
         delete all
         stop when v(clock) > $&t
         resume
-        let atbreak = 0
       end
+      let atbreak = 0
       let pending = 0
       let last = length(time) - 1
       let dd = sg*(v(y$yp)[last] - v(y$yn)[last])
