@@ -106,10 +106,12 @@ A folder's output is therefore negative below its first crossing and
 alternates at each one. Crossing n (k = 2 + 4n) is pair j = n div 4 of folder
 f = n mod 4, and its trim code is TRIM[4n+3:4n] of the controller.
 
-A higher trim code moves that pair's crossing to a higher input, by one step
-(about 2.38 mV at the pair's input) a code. DEC high moves every
-crossing down by half a step. The reach is about (c - 7.5) steps from the
-balanced point between codes 7 and 8.
+A higher trim code moves that pair's crossing to a higher input, by one step a
+code. A chopped step servo that sets the unit current (NU) is meant to hold that
+step at about 2.38 mV at the pair's input. The servo is not in the core yet, and
+without it the step is larger (trim_step in the README, listed in
+signoff/pending). DEC high moves every crossing down by half a step. The reach is
+about (c - 7.5) steps from the balanced point between codes 7 and 8.
 
 The interpolator places fine comparator r (r = 0..15) at boundaries
 k = r (mod 16). Comparator r = 2 + 4f sits on folder f itself. Between

@@ -41,14 +41,19 @@ Rows of the specification (CI rehearsal of this landing, schematic):
 | stair_slow_missing | 14 to 19 / 16 to 19 / 27 to 30 codes | 0 | no |
 | stair_slow_order | 0 / 0 / 11 to 15 samples | 0 | no |
 | convert_typical | 56 wrong samples of 68 (tt only) | 0 | no |
-| power_fast | 10.69 mW (tt only) | ≤ 11 mW | yes |
-| power_slow | 3.53 mW (tt only) | ≤ 4 mW | yes |
+| power_fast | 10.69 mW (tt only, analog core without the controller) | ≤ 11 mW | yes |
+| power_slow | 3.53 mW (tt only, analog core without the controller) | ≤ 4 mW | yes |
 | bias_stability | 69.0 / 65.8 / 69.6 deg | ≥ 60 deg | yes |
 | fold_residual | worst of 30 samples 11.4 / 5.2 / 24.3 mV (medians 4.9 / 2.6 / 11.5) | ≤ 3 mV | no |
 | fold_pretrim (stretch) | worst 33.6 / 26.9 / 99 mV (99: crossings outside the search window) | ≤ 17 mV | no |
 | trim_range | 35.6 / 25.9 / 0 mV (crossings lost at ff_hot) | ≥ 17 mV | no |
 | trim_step | 8.69 / 5.61 mV (slow mode) / lost | ≤ 2.5 mV | no |
 | model rows (cal_codes_vs_model, model agreement, sndr, dnl, inl), logic and flow rows | not built | | no |
+
+power_fast and power_slow count the analog core's draw from VDD, its clock
+generator included, while it converts a tone near fs/5 with every trim at mid code.
+They do not count the controller with the encoder and the alignment, whose power is
+not measured yet.
 
 Rows of the design review's own cases (same CI rehearsal, schematic):
 
@@ -80,9 +85,19 @@ corners were run twice outside CI (doc/notes, crossed corners). The rehearsal to
 The converter benches feed VREFP and VREFN through 2 ohm each. The ladder draws
 about 0.31 mA, so the span at the pins is within 0.3 % of 400 mV, and the
 converter's full scale is VREFP - VREFN at its pins. A reference source of more
-than 2 ohm a pin shrinks the span by 0.16 % an ohm. RST_N must stay low for
-2.5 us after the supply is up and for 1 us after SPEED changes, and the clock must
-be a 50 % clock: the folders' settling window is its high phase less about 1.2 ns.
+than 2 ohm a pin shrinks the span by 0.16 % an ohm. The same benches drive INP
+and INN through 100 ohm each, and the th, levels and bias benches through 50 ohm
+each. The figures assume these sources. The hold tracks for only about 1.5 ns at
+ss_cold (track_time), so a source of more than 100 ohm a pin can leave the held
+sample short of the input.
+
+RST_N must stay low for 2.5 us after the supply is up and for 1 us after SPEED
+changes. The bias bench shows these waits at tt, ss_cold and ff_hot (reset_wait,
+speed_wait), and outside CI at three of the crossed corners (doc/notes, crossed
+corners). It runs at no skewed corner. At sf (slow NMOS, fast PMOS) with 1.62 V and
+-40 C the core's bias reaches its operating point only after 2.5 us, so the
+published reset wait fails there. The clock must be a 50 % clock, because the
+folders' settling window is its high phase less about 1.2 ns.
 
 Rows that are not met, and parts that are not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints.
