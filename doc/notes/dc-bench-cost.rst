@@ -233,6 +233,20 @@ median at tt, ss_cold and ff_hot with eight runs sharing eight cores (61, 65 and
 51 before), so ss_cold is still over the 30 CPU-s of the budget. The operating
 point of ss_cold sample 15 again converged only through the transient fallback.
 
+Two later CI rehearsals ran the same deck (the only change to it reorders a
+flag's reset without changing what it does). In the first a foldcal run took
+about 19, 22 and 16 s at the median at tt, ss_cold and ff_hot; in the rehearsal
+of 3cbd66a 11.3, 11.7 and 10.0 s, worst run 20.6 s at ss_cold. These are the
+wall times of single-threaded runs, eight on eight cores, with the CI using 7.7
+cores on average (/usr/bin/time), so they are close to CPU time. The stair runs
+of the same rehearsals fell from 71 to 73 minutes to 47 and then 38 to 40. The
+rows' figures in the README's tables, written from an earlier rehearsal, read
+the same in the rehearsal of 3cbd66a, so the machine alone moved the run times,
+by up to three times. The budget is met on the last two rehearsals,
+but a figure that the machine moves by more than its margin is not a design
+margin: the row stays listed. ss_cold sample 15 converged through the transient
+fallback again.
+
 Drive strings at ss_cold
 ------------------------
 

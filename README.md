@@ -79,8 +79,13 @@ Rows of the design review's own cases (same CI rehearsal, schematic):
 | fold_residual_slow | worst of 30 samples 32.0 / 19.8 mV / lost (medians 16.4 / 10.9 / 41.3) | ≤ 3 mV (not met) | foldcal |
 
 The power-up run is a make target; its result is in doc/runs.rst. The crossed
-corners were run twice outside CI (doc/notes, crossed corners). The rehearsal took
-76.7 minutes on eight cores and 586 CPU-minutes, 430 of them in the six stair runs.
+corners were run twice outside CI (doc/notes, crossed corners). The CI rehearsal of
+3cbd66a, whose circuits and benches are this landing's, took 40.9 minutes on eight
+cores and 314 CPU-minutes, about 233 of them in the six stair runs. Two earlier
+rehearsals of the same decks took 48.7 minutes and 382 CPU-minutes, and 76.7
+minutes and 586 CPU-minutes. The machine moves these times by up to a factor of
+two: the figures in the tables above, from an earlier rehearsal, read the same in
+the rehearsal of 3cbd66a.
 
 The converter benches feed VREFP and VREFN through 2 ohm each. The ladder draws
 about 0.31 mA, so the span at the pins is within 0.3 % of 400 mV, and the
