@@ -124,10 +124,8 @@ for it, and the converter at typical. Their findings, with what now covers each:
      - KLU, xtrtol = 3, the cost benchmark, a mux of 108 FETs instead of 236,
        drive strings merged between their links, the post reading v(done), and
        DC benches without the fine comparators. The stair bench runs in CI at
-       every corner over two samples; a run took 38 to 40 minutes in the CI
-       rehearsal of 3cbd66a and 47 to 73 minutes in earlier rehearsals of the
-       same deck, against 40 (listed while the machine's spread exceeds the
-       margin).
+       every corner over two samples; a run's cost against the plan's 40
+       CPU-minutes is listed with its figures (stair_cost).
      - ``make cost`` (doc/notes, cost of the whole-converter runs); a test of the
        post on a capture with DONE; the stair rows in CI.
    * - R18, R25, R34

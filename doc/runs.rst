@@ -6,9 +6,8 @@ configuration ``runs/longruns.toml``, which simulates the same cells and decks.
 
 ``make stair CORNER=tt`` runs the stair bench of the converter's configuration,
 which CI also runs at every corner over two mismatch samples (the README gives
-the figures of a CI rehearsal; a run took 38 to 40 minutes in the rehearsal of
-3cbd66a and 71 to 73 minutes in an earlier one of the same deck, with eight runs
-sharing eight cores). It calibrates the
+the figures and the run time of a CI rehearsal, and signoff/pending the cost of a
+run as stair_cost). It calibrates the
 converter from a settled start with the inputs at 0 V, runs a 64-level staircase at 160 MS/s, lowers SPEED, waits 1 us
 and runs the staircase again at 40 MS/s, for two mismatch samples. It prints the
 figures of the locked stair rows. One run simulates about 3.7 us of the whole
